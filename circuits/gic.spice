@@ -1,0 +1,60 @@
+.subckt gic vin vcm a b c va vb vout run reset lowpass highpass bandpass notch_bandpass notch_highpass notch_lowpass cn f0_0 f0_1 f0_2 f0_3 q_0 q_1 q_2 p1 p1b p2 p2b vdd vss
+* input, vcm while in reset
+xinput input vin vcm run vdd vss selector
+
+* follower reset, no ota output ever tied to vcm
+xreseta a vcm reset vdd vss switch
+xresetb va b reset vdd vss switch
+xresetc vb c reset vdd vss switch
+
+* fixed elements
+xy1 a va p1 p1b p2 p2b vdd vss bilinear
+xy4 b vb p1 p1b p2 p2b vdd vss bilinear
+
+* g3 serves as y2 or, in lowpass, as y8
+xg3x g3x a c lowpass vdd vss selector
+xg3y g3y vcm vb lowpass vdd vss selector
+xg3 g3x g3y p1 p1b p2 p2b vdd vss bilinear
+
+* g4 serves as y5 or y6
+xg4y g4y input vcm notch_lowpass vdd vss selector
+xg4 c g4y p1 p1b p2 p2b vdd vss bilinear
+
+* bank 1 is always y3
+xbank1 b va vcm f0_0 f0_1 f0_2 f0_3 vdd vss f0bank
+
+* bank 2 serves as y2 in lowpass, otherwise as y7 or y8
+xbank2top bank2top c a lowpass vdd vss selector
+xbank2vb bank2bottom vb lowpass vdd vss switch
+xbank2in bank2bottom input notch_highpass vdd vss switch
+xbank2vcm bank2bottom vcm bandpass vdd vss switch
+xbank2 bank2top bank2bottom vcm f0_0 f0_1 f0_2 f0_3 vdd vss f0bank
+
+* q halves, across y3 in lowpass, otherwise on node a
+xq1x q1x b a lowpass vdd vss selector
+xq1in q1y input notch_bandpass vdd vss switch
+xq1vcm q1y vcm highpass vdd vss switch
+xq1va q1y va lowpass vdd vss switch
+xq1 q1x q1y q_0 q_1 q_2 vcm p1 p1b p2 p2b vdd vss qhalf
+xq2x q2x b a lowpass vdd vss selector
+xq2in q2y input bandpass vdd vss switch
+xq2vcm q2y vcm notch_highpass vdd vss switch
+xq2va q2y va lowpass vdd vss switch
+xq2 q2x q2y q_0 q_1 q_2 vcm p1 p1b p2 p2b vdd vss qhalf
+
+* cn across y4 and y2 gives ota b feedback at half the phase rate
+xcn4 b cn4 sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01 $ 20 fF, moves f0 and q by under 0.01 %
+xcn4switch cn4 vb cn vdd vss switch
+xcn2 c cn2 sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
+xcn2switch cn2 vb cn vdd vss switch
+
+* output, va in lowpass
+xout vout va vb lowpass vdd vss selector
+
+* wire on the signal nodes
+cwirea a vss 5f
+cwireb b vss 5f
+cwirec c vss 5f
+cwireva va vss 10f
+cwirevb vb vss 10f
+.ends gic

@@ -1,0 +1,4 @@
+.subckt tgate a b on onb vdd vss
+xn a on b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ smallest device, least charge injection
+xp a onb b vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the nmos, for equal resistance at vcm
+.ends tgate

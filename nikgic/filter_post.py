@@ -1,0 +1,58 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from nikgic.extractor import ExtractionError, extract
+
+CLOCK_HZ = 32e3
+F0_DESIGN_HZ = 1993.6
+Q_DESIGN = 4.0
+
+
+def columns(path):
+    """wrdata writes a time and a value column for each vector."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] % 2 or data.shape[0] < 10:
+        raise ExtractionError(f"{path} holds no usable record")
+    return data[:, 0], data[:, 1::2]
+
+
+def release_time(time, run, vdd):
+    high = np.nonzero(run > vdd / 2)[0]
+    if not len(high) or high[0] == 0:
+        raise ExtractionError("the sequencer never released the filter")
+    index = high[0]
+    return np.interp(vdd / 2, run[index - 1:index + 1], time[index - 1:index + 1])
+
+
+def half_rate_mv(time, value, origin, end):
+    """Peak of the part that alternates every half clock period, sampled late in each hold."""
+    half = 0.5 / CLOCK_HZ
+    samples = np.arange(origin + 0.9 * half, end, half)
+    held = np.interp(samples, time, value)
+    alternating = -(held[:-2] - 2 * held[1:-1] + held[2:]) / 4
+    return 1e3 * np.max(np.abs(alternating))
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    time, values = columns(folder / "record.dat")
+    testbus, vb, vcm, run = values.T
+    release = release_time(time, run, vdd)
+    result = extract(time, testbus, release, F0_DESIGN_HZ, Q_DESIGN, clock_hz=CLOCK_HZ, phase_origin=release)
+    print(f"f0_hz = {result.f0_hz:.6g}")
+    print(f"q = {result.q:.6g}")
+    print(f"f0_error_pct = {100 * abs(result.f0_hz / F0_DESIGN_HZ - 1):.4g}")
+    print(f"q_error_pct = {100 * abs(result.q / Q_DESIGN - 1):.4g}")
+    print(f"vcm_release_error_mv = {1e3 * (np.interp(release, time, vcm) - vdd / 2):.4g}")
+    print(f"halfrate_vb_mv = {half_rate_mv(time, vb, release, time[-1]):.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ExtractionError, OSError, ValueError) as error:
+        sys.exit(f"filter_post: {error}")
