@@ -21,7 +21,7 @@ cclk clk 0 2p
 vrst rstsource 0 pwl(0 0 5u 0 5.01u {vdd})
 rrst rstsource rst_n 1k
 crst rst_n 0 2p
-vstart startsource 0 pwl(0 0 60u 0 60.01u {vdd} 130u {vdd} 130.01u 0)
+vstart startsource 0 pwl(0 0 50u 0 50.01u {vdd} 120u {vdd} 120.01u 0)
 rstart startsource start 1k
 cstart start 0 2p
 
@@ -44,13 +44,31 @@ cload scan_load 0 2p
 cvout vout 0 2p
 ctestbus testbus 0 10p
 
-.save v(testbus) v(xdut.vb) v(xdut.vcm) v(xdut.run) i(vdd)
-.tran 0.5u 3m 0 0.5u
-.meas tran release when v(xdut.run)={vdd/2} rise=1
-.meas tran supply avg i(vdd) from=1m to=3m
-.meas tran power_uw param='-supply*vdd*1e6'
+* klu makes the run twice as fast, and the shunt gives the series mim nodes of the q bank a dc path.
+* bypass is left off because it corrupted a shadow flop of the scan register in this run.
+.options klu rshunt=1e12
+
+.save v(testbus) v(xdut.vb) v(xdut.vcm) v(xdut.run) v(vdd) i(vdd)
 .control
-run
+tran 0.5u 2.7m 0 0.5u
+let failed = 0
+let supply = 1e99
+meas tran supply avg i(vdd) from=0.7m to=2.7m
+let level = 1e99
+meas tran level avg v(vdd) from=0.7m to=2.7m
+if supply = 1e99
+  echo measure power_uw failed
+  let failed = failed + 1
+end
+if level = 1e99
+  echo measure power_uw failed
+  let failed = failed + 1
+end
+let power_uw = -supply*level*1e6
+print power_uw
 wrdata record.dat v(testbus) v(xdut.vb) v(xdut.vcm) v(xdut.run)
+if failed > 0
+  quit 1
+end
 .endc
 .end
