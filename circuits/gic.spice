@@ -51,6 +51,17 @@ xcn2switch cn2 vb cn vdd vss switch
 * output, va in lowpass
 xout vout va vb lowpass vdd vss selector
 
+* dummy input and switch load on c, so that c carries what b carries
+* b holds a second ota input and bank 1's top switches, sizes 1 to 8. c already holds two unit switches
+* (g3 and bank 2), so three dummies of sizes 2, 4 and 8 bring it to 16 units against 15 on b.
+* An input device's source and body sit on the tail, which follows its gate, so it loads its node
+* little. The dummy copies that with source and body on c, in its own p-well as the pair has, and its
+* drain on vdd, so its gate and source never differ and no channel path opens at any level of c.
+xdummyinput vdd c c c sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ pair size, regular threshold for 16 pA off-current at ff_hot
+xdummyload2 dummyload2 c vcm vss vdd vss selector size=2
+xdummyload4 dummyload4 c vcm vss vdd vss selector size=4
+xdummyload8 dummyload8 c vcm vss vdd vss selector size=8
+
 * wire on the signal nodes
 cwirea a vss 5f
 cwireb b vss 5f

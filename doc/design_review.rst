@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed before design work against the specification and its locked limits. The reviewers worked by reading and hand calculation with small Python models, and no circuit was simulated for it. A second review of the plan raised four more cases, entered below as R1 to R4 where they held. Each row names the test or run of this project that covers the case. Where that test comes with later work, the row says so, and the item stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Bandpass, code 1, Q = 4. Strays on a, b and c enter the transfer function (10 fF on a lowers f0 by 0.24 %, 10 fF on b raises Q by 2.0 %, on c lowers it by 1.9 %). A bank bit cut only at its bottom plate leaves about 0.18 pF on b.
+     - High
+     - Stray budget of 15 fF on a and 5 fF for Cb minus Cc. A dummy input device and dummy switch load on c. Bank bits switched at both plates, deselected bits at vcm. The model takes extracted node capacitances.
+     - Rows f0_error_typ and q_error on the filter bench, schematic with junction areas and wire loads. The model's test of the stray sensitivities comes with the model.
+   * - 2
+     - Reset with a, b, c, vA and vB all at vcm runs each OTA open loop and slews the 20 pF vcm node, so the step becomes a ramp of up to 0.9 V.
+     - High
+     - Follower reset: a and the input at vcm, vA shorted to b, vB shorted to c. No OTA output is ever tied to vcm.
+     - The filter bench prints vcm_release_error_mv. The ota_loop bench runs the reset state of each OTA.
+   * - 3
+     - The output is a staircase that updates every 15.6 us, and crossings timed on the raw record err by 0.4 to 0.8 % in f0.
+     - Medium
+     - The extractor resamples to one value a half clock period, late in each hold, before it times crossings.
+     - Extractor tests on staircase records of known f0 and Q (tests/test_extractor.py).
+   * - 4
+     - With the test bus on vB, OTA B drives 2 pF and the 10 pF pad, and its output pole falls to about 550 kHz. A loop bench without these loads would pass on the wrong load.
+     - High
+     - 200 kohm of res_high_po before the pad. OTA current raised to 2.3 uA. The loop bench runs codes 1 and 15 with vout at 2 pF and the bus on the OTA under test.
+     - Row ota_phase_margin on the ota_loop bench.
+   * - 5
+     - About 1.1 % of the f0 error at tt comes from parts that an ideal network fed with OTA parameters leaves out, which can break the 1 % agreement limit.
+     - High
+     - The model takes extracted strays, plate capacitances, vcm output impedance and OTA settling, and runs through the same extractor. Agreement has its own bench.
+     - Row model_agreement. The model and the agreement bench are not built yet and are listed in signoff/pending.
+   * - 6
+     - In notch, highpass and bandpass, OTA B has no feedback at half the phase rate, and plate parasitics turn that mode into a growing one.
+     - High
+     - Unswitched Cn of 20 fF across Y4 and across Y2 in those topologies.
+     - The filter bench prints halfrate_vb_mv over the whole record. The model's eigenvalue test comes with the model.
+   * - 7
+     - The kit's MIM edge term on a 12.5 fF Q half against a 200 fF Cr moves Q by 5.4 % at ss_cold and 6.0 % at ff_hot.
+     - High
+     - One 50 fF unit cell for Cr, Cu and the Q units. A Q unit of U/4 is four cells in series.
+     - Row q_error at ss_cold and ff_hot on the filter bench.
+   * - 8
+     - At Q = 1 the ringing is gone after four periods, so a crossing rule rejects a good part. In lowpass at Q = 8 a 200 mV step drives the nodes beyond the input range.
+     - Medium
+     - The step falls with Q. A second-order fit for Q up to 2. A record shorter than four periods of f0 fails.
+     - Extractor tests at Q = 1 and Q = 8 with known answers. The tester procedure on the model at every code comes with the model.
+   * - 9
+     - CI time. A whole-circuit transient with about 2,000 logic devices was estimated at 6 to 9 minutes a corner, and the plan's 30 minute sum left out the critical path.
+     - Medium
+     - The model bench has no transient, agreement is a bench of its own, and circuit faults aim at short benches. The whole-circuit run is timed at each landing.
+     - The README records the CI wall time of each landing.
+   * - R1
+     - Bandpass, vin at vcm. With vA at the top rail and vB at the bottom, each OTA holds the other clipped, and no input breaks the state. Every bench starts from the sequencer's reset, so every row passes while the filter would stay dead in use.
+     - High
+     - Not built yet. The filter is held in reset from rst_n until start. A detector that resets the filter when an OTA output stays clipped, and transistor runs from the latched state in each topology, are listed in signoff/pending.
+     - Open. See signoff/pending.
+   * - R2
+     - A mismatch bench that varies only the banks leaves out the Cr elements, which dominate the f0 spread (0.51 against 0.11 of the cell sigma).
+     - High
+     - The mismatch bench must seed every unit cell of the banks, the four Cr elements and the Q elements. Every cell is its own instance in the schematic, since copies made with m= share one mismatch draw.
+     - The mismatch bench is not built yet. Its rule stands in its signoff/pending row.
+   * - R3
+     - Lowpass, highpass and notch paths, and the upper Q bits, are never run on transistors, so a wrong routing switch would ship unseen.
+     - High
+     - A short transistor step run at tt for each other topology, some with the upper Q bits selected, compared with the model against a stated limit.
+     - Not built yet. Listed in signoff/pending.
+   * - R4
+     - The bias start-up figure taken against the end of the same ramp run passes when the reference never starts.
+     - High
+     - The final current comes from a separate operating point in the live state, checked against a window of 140 to 280 nA.
+     - Row bias_startup on the bias_startup bench.

@@ -1,0 +1,12 @@
+set liberty $::env(LIBERTY)
+
+yosys read_slang rtl/scan_register.sv rtl/decoder.sv rtl/sequencer.sv rtl/controller.sv --top controller
+yosys synth -flatten -top controller
+yosys dfflibmap -liberty $liberty -dont_use *lpflow*
+yosys abc -liberty $liberty -dont_use *lpflow*
+yosys opt_clean -purge
+yosys hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
+yosys opt_clean -purge
+yosys stat -liberty $liberty
+yosys write_json build/controller.json
+yosys write_verilog -noattr build/controller.v

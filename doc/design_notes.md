@@ -1,0 +1,37 @@
+# Design notes
+
+Each entry is a failure met while building the first cut, with its cause and the fix that is now in the design or the bench.
+
+## Bias
+
+The regular pfet_01v8 has a threshold near 1 V at the slow corner, so a plain cascode on the mirror left no headroom at 1.62 V. The mirror now uses regular pfets with lvt self-cascodes on the same gate line, because the lvt device's threshold is about 0.5 V lower and it holds every mirror drain without a cascode bias branch.
+
+A start-up detector that relied on leakage to pull its node up did not start the reference reliably at the cold corner. The pull-up is now a long pfet whose gate-source voltage is pgate minus ngate, which is above threshold only while no current flows and sinks a few pA once the reference runs.
+
+The bias start-up bench first took the final current from the end of the same ramp run, so a reference stuck in its zero-current state would have passed. The final current now comes from a separate operating point in the live state, checked against a 140 to 280 nA window around the 200 nA design current, and the settling error is taken against it.
+
+The operating point with the supply still a PWL source gave a wrong final current. The bench now alters the supply to a constant at full voltage before the operating point.
+
+The start-up transient rang with trapezoidal integration while a node was still moving, which showed as a false error in the sensed current. The bench uses gear integration.
+
+## vcm
+
+A divider of pfets in weak inversion moved by tens of millivolts over the corners. The divider is now two equal stacks of lvt pfet diodes in strong inversion, each in its own n-well with the body on its source, so it sits at vdd/2.
+
+The follower first showed a systematic offset of -2.2 mV. The load pfets were widened so that the load diode sits near vdd/2, which brings the offset under 1.5 mV at the three corners.
+
+## Filter core and whole-circuit run
+
+The operating point of the whole filter failed with a singular matrix at the series nodes of the Q halves, which connect only to capacitors. The benches set rshunt to 1e12 ohm, which gives those nodes a DC path with a time constant of tens of milliseconds, far longer than a half clock period.
+
+The first whole-circuit transient of 3 ms did not finish in 15 minutes with the sparse solver. The synthesised logic took about 85 % of the CPU time (a run without it was six times faster). KLU halves the time. A dot .tran with a run command in the .control block ran the analysis twice in batch mode, so the analysis is now a tran command inside .control. The record was cut to 2.7 ms, which still holds more than four periods of f0 after the release. The run now takes about 5 minutes at tt.
+
+With bypass=1 the run was twice as fast again, but one shadow flop of the scan register captured a 1 where the scan word held a 0, so the filter ran at f0 code 3 (667 Hz). The same logic simulated alone, and the whole run without bypass, loaded the word correctly. Bypass is therefore left off.
+
+An ngspice .meas with a param expression on vdd failed in the compatibility mode that the runs use. Power is computed in the .control block from the measured average supply current and voltage.
+
+## OTA loop bench
+
+In ngspice control lines `>` and `<` are read as output and input redirection, so a comparison of the f0 code gave the same case twice. The bench uses gt, lt, le and ne.
+
+With the holding inductors across the OTAs every case needed gmin stepping for its operating point. A .nodeset of the signal nodes at vdd/2 removed it and cut the run from 41 s to 16 s.
