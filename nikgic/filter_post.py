@@ -27,13 +27,20 @@ def release_time(time, run, vdd):
     return np.interp(vdd / 2, run[index - 1:index + 1], time[index - 1:index + 1])
 
 
-def half_rate_mv(time, value, origin, end):
-    """Peak of the part that alternates every half clock period, sampled late in each hold."""
+def half_rate_mv(time, value, origin, end, window=32):
+    """Peak of the part that alternates every half clock period, sampled late in each hold.
+
+    Multiplying the held values by (-1)^n moves that part to DC and the filter's own response
+    near the clock rate, where a moving average over one period of f0 at code 1 (32 holds) removes it.
+    """
     half = 0.5 / CLOCK_HZ
     samples = np.arange(origin + 0.9 * half, end, half)
+    if len(samples) < window:
+        raise ExtractionError("the record is too short to measure the half-rate content")
     held = np.interp(samples, time, value)
-    alternating = -(held[:-2] - 2 * held[1:-1] + held[2:]) / 4
-    return 1e3 * np.max(np.abs(alternating))
+    demodulated = held * (-1.0) ** np.arange(len(held))
+    envelope = np.convolve(demodulated, np.ones(window) / window, mode="valid")
+    return 1e3 * np.max(np.abs(envelope))
 
 
 def main():

@@ -30,6 +30,26 @@ With bypass=1 the run was twice as fast again, but one shadow flop of the scan r
 
 An ngspice .meas with a param expression on vdd failed in the compatibility mode that the runs use. Power is computed in the .control block from the measured average supply current and voltage.
 
+The first whole run at ss_cold and ff_hot loaded a wrong scan word, so the test bus stayed off. Every digital input went from its 1 kohm pin and 2 pF pad straight to the clock pins of up to fourteen flops, with an edge of about 4 ns, and the scan chain raced. Which bit went wrong changed with the solver's settings, and with a 10 ohm source the same logic loaded the word at every setting. Each digital input now passes through a two-inverter buffer (inputbuffer) before the logic and the clock generator. The kit's standard-cell netlists carry no junction areas, so the logic is simulated without them.
+
+The first measure of the half-rate content of vB, a second difference of the held values, read 0.48 mV on a clean 2 kHz sine of 50 mV, so it measured the signal's own curvature. It now multiplies the held values by (-1)^n and averages over 32 holds, which reads nearly zero on that sine.
+
+## Dummy load on c
+
+The first dummy input device had its source and drain on vcm. It loaded c with its whole gate capacitance, about 28 fF, where an input device of the pair loads its node little because its tail follows the gate, and Q fell by 5.5 %.
+
+The second had its source and body on c and its drain on vcm. When c rose above vcm, vcm became its source and the channel conducted (6 nA at 0.2 V, more than a G element carries), so in lowpass and notch f0 rose by 14 % and 8 %.
+
+The third had source and drain on vdd with the body on vss. The depletion capacitance under its gate, about 20 fF, lowered Q by 11.5 %.
+
+The dummy now has source and body on c and its drain on vdd, so its gate and source never differ. It is a regular-threshold device, because the lvt device's off-current at ff_hot (93 pA) would set an offset of several millivolts on c, against 16 pA for the regular one.
+
+## Open design issues
+
+Q is 10 % low at tt. By hand estimate most of it comes from the plate junctions and wire of the Q halves, a few femtofarads on each 12.5 fF element, while Cr carries about the same parasitics on 200 fF. This has not been separated by simulation yet.
+
+The notch is only about 12 dB deep at f0 at tt. In this element assignment the stray capacitance on node a moves the zero away from f0, and about 50 fF was found there against the 15 fF that the budget allows.
+
 ## OTA loop bench
 
 In ngspice control lines `>` and `<` are read as output and input redirection, so a comparison of the f0 code gave the same case twice. The bench uses gt, lt, le and ne.

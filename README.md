@@ -1,0 +1,86 @@
+# nikgic
+
+nikgic is a programmable switched-capacitor biquad for a wearable chip that records heart and lung sounds. It is Antoniou's generalized immittance converter (GIC) with two weak-inversion Miller OTAs, every resistor a bilinear switched capacitor clocked at 32 kHz, two 4-bit banks that set f0 from 2 kHz down to 133 Hz, a 3-bit Q element (Q from 8 down to 1), and transmission-gate routing for lowpass, highpass, bandpass and notch. It runs from 1.8 V in SKY130. A scan register sets the filter, and a sequencer lets a production tester record a step response on an analog test bus. Circuits are hand-written SPICE on the kit's devices, the logic is SystemVerilog synthesised onto sky130_fd_sc_hd, and the f0 and Q extractor is Python.
+
+```
+             +------------------------------------------------------------------+
+ vin ------->| input selector --+                                                |
+             |                  v                                                |
+             |   +---------------------------------------------+                 |
+             |   | GIC core        a ---Y1--- vA ---Y3--- b    |                 |
+             |   |  Y1 Y4 G3 G4    b ---Y4--- vB ---Y2--- c    |-- vout selector --> vout
+             |   |  bank 1, bank 2, Q halves, Cn, dummy on c   |                 |
+             |   |  OTA A (a+, b-) -> vA   OTA B (b+, c-) -> vB|                 |
+             |   +---------------------------------------------+                 |
+             |        ^ p1 p1b p2 p2b          ^ switch levels, run, reset      |
+ clk ---buf->| clockgen                        |                                 |
+ scan_clk,   |                                 |                                 |
+ scan_in, ---buf-> controller: scan register, decoder, sequencer ---------------> scan_out
+ scan_load,  |                                                                   |
+ start, rst_n|  bias (beta multiplier) -> OTA A, OTA B, vcm    vcm (vdd/2, 20 pF) |
+             |  test bus: vout, vA, vB, vcm, monitor -> 200 kohm ---------------> testbus
+             +------------------------------------------------------------------+
+```
+
+## Results
+
+Figures from `signoff run signoff/nikgic.toml` on RUN_DATE, simulated on the schematic (junction areas and estimated wire loads, no layout extracted) with the synthesised logic as kit transistors. The filter row is the whole circuit at f0 code 1, bandpass, Q code 1, with a 0.1 V step released by the sequencer and recorded on the test bus.
+
+RESULTS_TABLE
+
+Rows not met and parts not built yet are listed, each with its figure or reason, in signoff/pending.
+
+## Running it
+
+Two commands set up and run the project on a fresh machine with the kit under PDK_ROOT:
+
+```
+make filter    # installs the Python packages, synthesises the logic and runs the filter bench at tt; prints f0_hz and q
+make test      # installs the Python packages, synthesises the logic and runs the unit tests
+```
+
+The project needs `signoff`, the sign-off command installed on the machine, together with ngspice, Yosys (with read_slang built in) and the SKY130 kit. Only its last line SIGNOFF PASS is signed off. `.ci/run` installs the packages, builds from source, runs `make test` and then `signoff run` on every configuration in signoff/, and prints signoff/pending. The last CI run on a fresh clone took CI_TIME.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| vin | analog input | signal about vcm |
+| vout | analog output | filter output, drives 2 pF |
+| testbus | analog output | node chosen by the scan word, through 200 kohm onto a 10 pF pad |
+| clk | input | 32 kHz filter clock |
+| rst_n | input | asynchronous reset, active low |
+| scan_clk, scan_in, scan_load | input | shift on the rising edge of scan_clk, copy to the shadow register on the rising edge of scan_load |
+| scan_out | output | read-back: with scan_load high, a scan_clk edge captures the shadow register and status |
+| start | input | starts eight clock periods of reset, then releases the input step |
+
+Every digital input passes through a two-inverter buffer before it reaches the logic and the clock generator.
+
+## Scan word
+
+The word is shifted in most significant bit first. Bit 13 is the status slot, which the read-back fills and a load ignores.
+
+| Bits | Field | Values |
+|---|---|---|
+| 1:0 | topology | 00 notch, 01 highpass, 10 bandpass, 11 lowpass |
+| 5:2 | f0 code | 1 to 15, f0 = 32 kHz / (16 code); code 0 selects code 1 and sets status |
+| 8:6 | Q code | Q = 8 / (code + 1) |
+| 11:9 | test-bus select | 1 vout, 2 vA, 3 vB, 4 vcm, 5 bias monitor, others nothing |
+| 12 | test mode | enables the test bus |
+| 13 | status | f0 code 0 was loaded |
+
+After rst_n the shadow register holds bandpass, f0 code 1, Q code 1, with the test bus off.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| circuits | one block a file, SPICE subcircuits on the kit's devices |
+| rtl | scan register, decoder, sequencer and the controller top |
+| scripts | synthesis script and the netlister that writes build/controller.spice |
+| benches | ngspice decks for the filter, the OTA loops, the bias start-up, the OTA and vcm |
+| nikgic | the f0 and Q extractor and the filter bench's post script |
+| tests | unit tests of the extractor, with records written by tests/cases/generate.py |
+| signoff | the locked limits, the configuration and the pending list |
+| doc | design review table and design notes |
