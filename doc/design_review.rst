@@ -70,8 +70,8 @@ The plan was reviewed before design work against the specification and its locke
    * - R3
      - Lowpass, highpass and notch paths, and the upper Q bits, are never run on transistors, so a wrong routing switch would ship unseen.
      - High
-     - A short transistor step run at tt for each other topology, some with the upper Q bits selected, compared with the model against a stated limit.
-     - Transistor step runs at tt in lowpass, highpass, notch and bandpass at Q code 7, not kept in the project, showed a signal at the output of each. They also caught a dummy connection on c that moved lowpass f0 by 14 % and that no bandpass run showed. The CI bench is not built yet and is listed as topologies in signoff/pending.
+     - A transistor step run at tt in lowpass, highpass and notch at Q code 1 and in bandpass at Q code 7, each checked for f0, Q and the settled level against the topology's gain. The comparison with the model comes with the model.
+     - Rows topologies_f0_error, topologies_q_error and topologies_level_error on the topologies bench. These runs caught a dummy connection on c that moved lowpass f0 by 14 % and that no bandpass run showed. Lowpass f0 is still 3.1 % high and is listed in signoff/pending.
    * - R4
      - The bias start-up figure taken against the end of the same ramp run passes when the reference never starts.
      - High

@@ -24,9 +24,20 @@ nikgic is a programmable switched-capacitor biquad for a wearable chip that reco
 
 ## Results
 
-Figures from `signoff run signoff/nikgic.toml` on RUN_DATE, simulated on the schematic (junction areas and estimated wire loads, no layout extracted) with the synthesised logic as kit transistors. The filter row is the whole circuit at f0 code 1, bandpass, Q code 1, with a 0.1 V step released by the sequencer and recorded on the test bus.
+Figures from `signoff run signoff/nikgic.toml` on 2026-12-23 in a fresh clone, simulated on the schematic (junction areas and estimated wire loads, no layout extracted) with the synthesised logic as kit transistors. The filter row is the whole circuit at f0 code 1, bandpass, Q code 1, with a 0.1 V step released by the sequencer and recorded on the test bus.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| f0 error, code 1, bandpass, Q = 4 | 2 % at tt, 3 % at corners | 0.46 % | oscillates | 0.32 % | met at tt, open at corners |
+| Q error at Q = 4 | 15 % | 10.1 % | oscillates | 12.4 % | open at ss_cold |
+| OTA phase margin, 40 cases a corner | 55 deg | 70.9 deg | -23.6 deg | 64.0 deg | open at ss_cold |
+| bias error 300 us into a 100 us ramp | 5 % | 0.0001 % | 0.00001 % | 0.0003 % | met |
+| total power, clock running | 20 uW at tt | 10.0 uW | 7.5 uW | 15.0 uW | met |
+| f0 error, lowpass, highpass, notch, bandpass at Q = 1 | 2 % at tt | 3.11 % (lowpass) | | | open |
+| Q error in the same four settings | 15 % at tt | 10.2 % | | | met |
+| settled level in the same four settings | 5 % at tt | 1.7 % | | | met |
+
+At tt the filter bench also gives f0 = 1984.4 Hz against 1993.6 Hz, Q = 3.60 against 4, vcm 0.48 mV below vdd/2 at release and 0.38 mV of half-rate content on vB. The ss_cold filter run oscillates because the OTA loops are unstable at f0 code 1 there. Power at ss_cold and ff_hot is given for reference only, since the limit holds at tt. The model, agreement, mismatch and logic rows have no bench yet.
 
 Rows not met and parts not built yet are listed, each with its figure or reason, in signoff/pending.
 

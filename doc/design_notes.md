@@ -30,7 +30,7 @@ With bypass=1 the run was twice as fast again, but one shadow flop of the scan r
 
 An ngspice .meas with a param expression on vdd failed in the compatibility mode that the runs use. Power is computed in the .control block from the measured average supply current and voltage.
 
-The first whole run at ss_cold and ff_hot loaded a wrong scan word, so the test bus stayed off. Every digital input went from its 1 kohm pin and 2 pF pad straight to the clock pins of up to fourteen flops, with an edge of about 4 ns, and the scan chain raced. Which bit went wrong changed with the solver's settings, and with a 10 ohm source the same logic loaded the word at every setting. Each digital input now passes through a two-inverter buffer (inputbuffer) before the logic and the clock generator. The kit's standard-cell netlists carry no junction areas, so the logic is simulated without them.
+The first whole run at ss_cold and ff_hot loaded a wrong scan word, so the test bus stayed off. Every digital input went from its 1 kohm pin and 2 pF pad straight to the clock pins of up to fourteen flops, with an edge of about 4 ns, and the scan chain raced. Which bit went wrong changed with the solver's settings, and with a 10 ohm source the same logic loaded the word correctly. Each digital input now passes through a two-inverter buffer (inputbuffer) before the logic and the clock generator. The kit's standard-cell netlists carry no junction areas, so the logic is simulated without them.
 
 The first measure of the half-rate content of vB, a second difference of the held values, read 0.48 mV on a clean 2 kHz sine of 50 mV, so it measured the signal's own curvature. It now multiplies the held values by (-1)^n and averages over 32 holds, which reads nearly zero on that sine.
 
@@ -45,6 +45,10 @@ The third had source and drain on vdd with the body on vss. The depletion capaci
 The dummy now has source and body on c and its drain on vdd, so its gate and source never differ. It is a regular-threshold device, because the lvt device's off-current at ff_hot (93 pA) would set an offset of several millivolts on c, against 16 pA for the regular one.
 
 ## Open design issues
+
+Both OTAs had a negative phase margin at ss_cold at f0 code 1 (-23.6 deg at worst), and the whole filter oscillated there. A minimum transmission gate is about 660 kohm at mid-rail at 1.62 V, ss and 0 C, against 26 kohm at tt, so the code-1 bank behind its switches puts up to 80 deg of lag into each OTA's feedback. Code 15 puts fifteen units of switch in parallel and stays stable. A larger Miller capacitor alone reached 46 deg with the unity-gain frequency at 133 kHz. A lead zero near 400 kHz with more first-stage current reached 63.7 deg at every corner, but the filter bench then rang at its 0.5 us step and q_error at tt rose to 16.2 %, so that OTA was not taken. With every switch ten times wider the present OTA kept 69.7 deg at ss_cold, so wider or lower-threshold switches are the fix that remains to be made.
+
+The scan word loads correctly in the filter bench at its 0.5 us step at all three corners, but with a 0.25 us step or with gear integration the test bus stayed off. The cause is not found.
 
 Q is 10 % low at tt. By hand estimate most of it comes from the plate junctions and wire of the Q halves, a few femtofarads on each 12.5 fF element, while Cr carries about the same parasitics on 200 fF. This has not been separated by simulation yet.
 
