@@ -3,23 +3,25 @@
 nikgic is a programmable switched-capacitor biquad for a wearable chip that records heart and lung sounds. It is Antoniou's generalized immittance converter (GIC) with two weak-inversion Miller OTAs, every resistor a bilinear switched capacitor clocked at 32 kHz, two 4-bit banks that set f0 from 2 kHz down to 133 Hz, a 3-bit Q element (Q from 8 down to 1), and transmission-gate routing for lowpass, highpass, bandpass and notch. It runs from 1.8 V in SKY130. A scan register sets the filter, and a sequencer lets a production tester record a step response on an analog test bus. Circuits are hand-written SPICE on the kit's devices, the logic is SystemVerilog synthesised onto sky130_fd_sc_hd, and the f0 and Q extractor is Python.
 
 ```
-             +------------------------------------------------------------------+
- vin ------->| input selector --+                                                |
-             |                  v                                                |
-             |   +---------------------------------------------+                 |
-             |   | GIC core        a ---Y1--- vA ---Y3--- b    |                 |
-             |   |  Y1 Y4 G3 G4    b ---Y4--- vB ---Y2--- c    |-- vout selector --> vout
-             |   |  bank 1, bank 2, Q halves, Cn, dummy on c   |                 |
-             |   |  OTA A (a+, b-) -> vA   OTA B (b+, c-) -> vB|                 |
-             |   +---------------------------------------------+                 |
-             |        ^ p1 p1b p2 p2b          ^ switch levels, run, reset      |
- clk ---buf->| clockgen                        |                                 |
- scan_clk,   |                                 |                                 |
- scan_in, ---buf-> controller: scan register, decoder, sequencer ---------------> scan_out
- scan_load,  |                                                                   |
- start, rst_n|  bias (beta multiplier) -> OTA A, OTA B, vcm    vcm (vdd/2, 20 pF) |
-             |  test bus: vout, vA, vB, vcm, monitor -> 200 kohm ---------------> testbus
-             +------------------------------------------------------------------+
+                +------------------------------------------------------------+
+ vin ---------->| input selector                                             |
+                |      |                                                     |
+                |      v        GIC core                                     |
+                |   a --Y1-- vA --Y3 (bank 1)-- b --Y4-- vB --Y2-- c         |
+                |   bank 2, G3, G4, Q halves, Cn, dummy load on c            |
+                |   OTA A (a+, b-) drives vA, OTA B (b+, c-) drives vB       |
+                |      |                                                     |
+                |      +--> vout selector (vA in lowpass, else vB) ---------------> vout
+                |                                                            |
+ clk -------buf-+--> clockgen --> p1 p1b p2 p2b to every switch              |
+ rst_n, start,  |                                                            |
+ scan_clk,  buf-+--> controller: scan register, decoder, sequencer ---------------> scan_out
+ scan_in,       |      switch levels, run and reset to the core              |
+ scan_load      |                                                            |
+                |   bias (beta multiplier) --> OTA A, OTA B, vcm buffer      |
+                |   vcm (vdd/2, 20 pF)                                       |
+                |   test bus: vout, vA, vB, vcm, monitor --> 200 kohm ------------> testbus
+                +------------------------------------------------------------+
 ```
 
 ## Results
@@ -50,7 +52,7 @@ make filter    # installs the Python packages, synthesises the logic and runs th
 make test      # installs the Python packages, synthesises the logic and runs the unit tests
 ```
 
-The project needs `signoff`, the sign-off command installed on the machine, together with ngspice, Yosys (with read_slang built in) and the SKY130 kit. Only its last line SIGNOFF PASS is signed off. `.ci/run` installs the packages, builds from source, runs `make test` and then `signoff run` on every configuration in signoff/, and prints signoff/pending. The last CI run on a fresh clone took CI_TIME.
+The project needs `signoff`, the sign-off command installed on the machine, together with ngspice, Yosys (with read_slang built in) and the SKY130 kit. Only its last line SIGNOFF PASS is signed off. `.ci/run` installs the packages, builds from source, runs `make test` and then `signoff run` on every configuration in signoff/, and prints signoff/pending. The last CI run, on a fresh clone with an empty HOME on an 8-core machine, took 7 min 41 s and ended SIGNOFF OPEN. The filter bench takes about 5 minutes a corner, and the three corners run side by side.
 
 ## Ports
 
