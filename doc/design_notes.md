@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while building the first cut, with its cause and the fix that is now in the design or the bench.
+Each entry is a failure met while building the first cut, with its cause and the fix that is now in the design or the bench. Every figure here comes from a schematic simulation at the corner named, either a project bench run with `signoff sim` while designing or a scratch deck of the same blocks that is not kept in the project. No layout is extracted yet.
 
 ## Bias
 
@@ -30,7 +30,7 @@ With bypass=1 the run was twice as fast again, but one shadow flop of the scan r
 
 An ngspice .meas with a param expression on vdd failed in the compatibility mode that the runs use. Power is computed in the .control block from the measured average supply current and voltage.
 
-The first whole run at ss_cold and ff_hot loaded a wrong scan word, so the test bus stayed off. Every digital input went from its 1 kohm pin and 2 pF pad straight to the clock pins of up to fourteen flops, with an edge of about 4 ns, and the scan chain raced. Which bit went wrong changed with the solver's settings, and with a 10 ohm source the same logic loaded the word correctly. Each digital input now passes through a two-inverter buffer (inputbuffer) before the logic and the clock generator. The kit's standard-cell netlists carry no junction areas, so the logic is simulated without them.
+The first whole run at ss_cold and ff_hot loaded a wrong scan word, so the test bus stayed off. Every digital input went from its 1 kohm pin and 2 pF pad straight to the clock pins of up to fourteen flops, with an edge of about 4 ns. Which bit went wrong changed with the solver's settings, and with a 10 ohm source the same logic loaded the word correctly. Each digital input now passes through a two-inverter buffer (inputbuffer) before the logic and the clock generator, and the word then loaded at all three corners at the bench's step. The load still depends on the step (see below), so the slow edge is not known to be the whole cause. The kit's standard-cell netlists carry no junction areas, so the logic is simulated without them.
 
 The first measure of the half-rate content of vB, a second difference of the held values, read 0.48 mV on a clean 2 kHz sine of 50 mV, so it measured the signal's own curvature. It now multiplies the held values by (-1)^n and averages over 32 holds, which reads nearly zero on that sine.
 
