@@ -3,7 +3,7 @@ PYTHON ?= python3
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 RTL := rtl/scan_register.sv rtl/decoder.sv rtl/sequencer.sv rtl/controller.sv
 
-.PHONY: all setup logic filter test signoff clean
+.PHONY: all setup logic filter filter-step test signoff crossings clean
 
 all: logic
 
@@ -27,6 +27,15 @@ test: setup logic
 
 signoff: logic
 	signoff run signoff/nikgic.toml
+
+# the filter bench at half its solver step, outside CI
+filter-step: setup logic
+	signoff sim signoff/nikgic.toml filter --corner tt --at timestep=2.5e-7
+
+# each block's shortest bench at the crossings of the ranges, outside CI; about 20 minutes on 8 cores
+crossings: setup logic
+	status=0; for bench in bias_startup ota vcm ota_loop filter; do \
+	  signoff sim benches/crossings.toml $$bench || status=1; done; exit $$status
 
 clean:
 	rm -rf build

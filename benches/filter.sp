@@ -5,6 +5,9 @@ nikgic step response, code 1, bandpass, q code 1
 .param fs=32k
 .param step=0.1
 .param tbit=2u
+.param timestep=0.5u
+.csparam timestep={timestep}
+.csparam halfsupply={vdd/2}
 
 vdd vdd 0 {vdd}
 xdut vin vout testbus clk rst_n scan_clk scan_in scan_load start scan_out vdd 0 nikgic
@@ -21,12 +24,14 @@ cclk clk 0 2p
 vrst rstsource 0 pwl(0 0 5u 0 5.01u {vdd})
 rrst rstsource rst_n 1k
 crst rst_n 0 2p
-vstart startsource 0 pwl(0 0 50u 0 50.01u {vdd} 120u {vdd} 120.01u 0)
+vstart startsource 0 pwl(0 0 70u 0 70.01u {vdd} 140u {vdd} 140.01u 0)
 rstart startsource start 1k
 cstart start 0 2p
 
-* scan word 01011001000110, msb first: status slot, test mode 1, bus select 3 (vb), q code 1, f0 code 1, bandpass
-vscanclk scanclksource 0 pulse(0 {vdd} {10u+tbit/2} 5n 5n {tbit/2-5n} {tbit} 14)
+* scan word 01011001000110, msb first: status slot, test mode 1, bus select 3 (vb), q code 1, f0 code 1, bandpass.
+* Fourteen edges shift it in, scan_load copies it to the shadow register, the edge at 39 us captures the shadow
+* for read-back while scan_load is still high, and thirteen more edges shift it out on scan_out.
+vscanclk scanclksource 0 pulse(0 {vdd} {10u+tbit/2} 5n 5n {tbit/2-5n} {tbit} 28)
 rscanclk scanclksource scan_clk 1k
 cscanclk scan_clk 0 2p
 vscanin scaninsource 0 pwl(0 0 10u 0
@@ -36,9 +41,48 @@ vscanin scaninsource 0 pwl(0 0 10u 0
 + 32u {vdd*0} 32.01u {vdd*1} 34u {vdd*1} 34.01u {vdd*1} 36u {vdd*1} 36.01u {vdd*0} 38u {vdd*0})
 rscanin scaninsource scan_in 1k
 cscanin scan_in 0 2p
-vload loadsource 0 pwl(0 0 42u 0 42.01u {vdd} 46u {vdd} 46.01u 0)
+vload loadsource 0 pwl(0 0 38.5u 0 38.51u {vdd} 39.5u {vdd} 39.51u 0)
 rload loadsource scan_load 1k
 cload scan_load 0 2p
+cscanout scan_out 0 2p
+
+* Across a clock edge the solver took steps of 1 to 3 ns, in which flops of the scan register passed a bit
+* through two stages, or changed state with their clock steady, and which bits went wrong moved with the
+* step. These sources force a time point every 50 ps from 3 to 6 ns after each scan_clk rise and each
+* scan_load edge, where the buffered edge reaches the flops.
+.subckt points gnd t=0
+vpoints p gnd pulse(0 1 {t+3n} 50p 50p 50p 200p 15)
+.ends points
+xpoints11 0 points t=11u
+xpoints13 0 points t=13u
+xpoints15 0 points t=15u
+xpoints17 0 points t=17u
+xpoints19 0 points t=19u
+xpoints21 0 points t=21u
+xpoints23 0 points t=23u
+xpoints25 0 points t=25u
+xpoints27 0 points t=27u
+xpoints29 0 points t=29u
+xpoints31 0 points t=31u
+xpoints33 0 points t=33u
+xpoints35 0 points t=35u
+xpoints37 0 points t=37u
+xpoints38 0 points t=38.5u
+xpoints39 0 points t=39u
+xpoints39load 0 points t=39.5u
+xpoints41 0 points t=41u
+xpoints43 0 points t=43u
+xpoints45 0 points t=45u
+xpoints47 0 points t=47u
+xpoints49 0 points t=49u
+xpoints51 0 points t=51u
+xpoints53 0 points t=53u
+xpoints55 0 points t=55u
+xpoints57 0 points t=57u
+xpoints59 0 points t=59u
+xpoints61 0 points t=61u
+xpoints63 0 points t=63u
+xpoints65 0 points t=65u
 
 * loads, output pin and tester pad
 cvout vout 0 2p
@@ -48,10 +92,35 @@ ctestbus testbus 0 10p
 * bypass is left off because it corrupted a shadow flop of the scan register in this run.
 .options klu rshunt=1e12
 
-.save v(testbus) v(xdut.vb) v(xdut.vcm) v(xdut.run) v(vdd) i(vdd)
+.save v(testbus) v(xdut.vb) v(xdut.vcm) v(xdut.run) v(vdd) i(vdd) v(scan_out)
 .control
-tran 0.5u 2.7m 0 0.5u
+tran $&timestep 2.7m 0 $&timestep
 let failed = 0
+
+* read-back, one bit before each shift edge
+compose word values 0 1 0 1 1 0 0 1 0 0 0 1 1 0
+let scan_readback_errors = 0
+let bit = 0
+while bit lt 14
+  let sample = 40.5e-6 + 2e-6*bit
+  let readback = 1e99
+  meas tran readback find v(scan_out) at=$&sample
+  if readback = 1e99
+    echo measure scan_readback_errors failed
+    let failed = failed + 1
+  end
+  let high = readback gt halfsupply
+  if high ne word[bit]
+    let scan_readback_errors = scan_readback_errors + 1
+  end
+  let bit = bit + 1
+end
+print scan_readback_errors
+if scan_readback_errors gt 0
+  echo scan_out did not read back the word that was loaded
+  let failed = failed + 1
+end
+
 let supply = 1e99
 meas tran supply avg i(vdd) from=0.7m to=2.7m
 let level = 1e99

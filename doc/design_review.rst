@@ -46,7 +46,7 @@ The plan was reviewed before design work against the specification and its locke
      - The kit's MIM edge term on a 12.5 fF Q half against a 200 fF Cr moves Q by 5.4 % at ss_cold and 6.0 % at ff_hot.
      - High
      - One 50 fF unit cell for Cr, Cu and the Q units. A Q unit of U/4 is four cells in series.
-     - Row q_error at ss_cold and ff_hot on the filter bench.
+     - Row q_error at ss_cold and ff_hot on the filter bench, which rings at ss_cold since the fix of row C1.
    * - 8
      - At Q = 1 the ringing is gone after four periods, so a crossing rule rejects a good part. In lowpass at Q = 8 a 200 mV step drives the nodes beyond the input range.
      - Medium
@@ -77,3 +77,68 @@ The plan was reviewed before design work against the specification and its locke
      - High
      - The final current comes from a separate operating point in the live state, checked against a window of 140 to 280 nA.
      - Row bias_startup on the bias_startup bench.
+
+Review of the first cut
+-----------------------
+
+The first whole-circuit landing was reviewed by measurement (CI on a fresh clone, single benches on copies, and an independent fit of the records). Rows C1 to C10 are its findings. Where a row is still open, its item stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - ss_cold, f0 code 1: both OTA loops below 0 deg of margin (-23.6 deg), and the filter oscillates. A minimum regular transmission gate is 662 kohm at mid-rail there.
+     - High
+     - The static selectors and switches use lvt devices at the same widths (about 31 kohm at ss_cold). The clocked gates stay regular.
+     - Row ota_phase_margin at every corner (63.3 deg at worst, ff_hot), and rows f0_error_corners and q_error on the filter bench at ss_cold. The ota_loop bench also ran at eight crossings of process, supply, temperature and passives (benches/crossings.toml), 62.4 deg at worst.
+   * - C2
+     - Q is 9 to 12 % low at the corners, an additive damping error of about 0.027 in 1/Q.
+     - High
+     - Open. Shared clocked gates for each Q half and the fixed quarter unit sized against its extracted value come with the extracted bank.
+     - Row q_error at every corner, met on the schematic with 3.3 % to spare at ff_hot.
+   * - C3
+     - Lowpass f0 is 3.3 % high at tt, because the stray on b raises it by Cb/2C with nothing to cancel it.
+     - High
+     - Open. A trim sized on the netlist with the extracted bank.
+     - Row topologies_f0_error, listed in signoff/pending.
+   * - C4
+     - The notch is about 12 dB deep at f0.
+     - Medium
+     - Open.
+     - notch_depth in signoff/pending.
+   * - C5
+     - The scan word loaded or not with the solver's step, and one step of a few ns could flip flops of the shift chain.
+     - High
+     - The filter bench forces time points through every scan_clk rise and scan_load edge, and reads the word back through scan_out, failing the run when a bit differs.
+     - The filter bench at every corner, and make filter-step at half the step (read back right at tt).
+   * - C6
+     - A load while the filter runs switches everything at once, a read-back reloads the shift register, the reset test sees X from time 0, and a short start pulse can be missed.
+     - Medium
+     - Open, with the logic bench.
+     - logic_bench in signoff/pending.
+   * - C7
+     - Power is 10.007 uW against the 10 uW stretch.
+     - Low
+     - Open.
+     - Row power_stretch, printed as missed.
+   * - C8
+     - The OTA's devices carry m=, which share one mismatch draw.
+     - Medium
+     - Open, with the mismatch bench.
+     - mismatch in signoff/pending.
+   * - C9
+     - The extractor's crossing rule is sensitive to tester noise and drift.
+     - Medium
+     - Open.
+     - extractor_noise in signoff/pending.
+   * - C10
+     - The code-15 margin, the vcm follower's stability, the crossing runs and the node-a stray were on no list, and some covers above named tests that did not hold.
+     - Medium
+     - The ota_loop bench runs code 15 at every corner, the crossings are a make target, and the rest are listed.
+     - vcm_stability and stray_budget in signoff/pending. Rows 1, 2 and 6 above print strays, vcm error and half-rate content with no limit, so those covers are partial.

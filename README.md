@@ -96,4 +96,4 @@ After rst_n the shadow register holds bandpass, f0 code 1, Q code 1, with the te
 | nikgic | the f0 and Q extractor and the filter bench's post script |
 | tests | unit tests of the extractor, with records written by tests/cases/generate.py |
 | signoff | the locked limits, the configuration and the pending list |
-| doc | design review table and design notes |
+| doc | design review table, design notes and the crossing runs |

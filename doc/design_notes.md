@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while building the first cut, with its cause and the fix that is now in the design or the bench. Every figure here comes from a schematic simulation at the corner named, either a project bench run with `signoff sim` while designing or a scratch deck of the same blocks that is not kept in the project. No layout is extracted yet.
+Each entry is a failure met while building the filter, with its cause and the fix that is now in the design or the bench. Every figure here comes from a schematic simulation at the corner named, either a project bench run with `signoff sim` while designing or a scratch deck of the same blocks that is not kept in the project. No layout is extracted yet.
 
 ## Bias
 
@@ -30,7 +30,7 @@ With bypass=1 the run was twice as fast again, but one shadow flop of the scan r
 
 An ngspice .meas with a param expression on vdd failed in the compatibility mode that the runs use. Power is computed in the .control block from the measured average supply current and voltage.
 
-The first whole run at ss_cold and ff_hot loaded a wrong scan word, so the test bus stayed off. Every digital input went from its 1 kohm pin and 2 pF pad straight to the clock pins of up to fourteen flops, with an edge of about 4 ns. Which bit went wrong changed with the solver's settings, and with a 10 ohm source the same logic loaded the word correctly. Each digital input now passes through a two-inverter buffer (inputbuffer) before the logic and the clock generator, and the word then loaded at all three corners at the bench's step. The load still depends on the step (see below), so the slow edge is not known to be the whole cause. The kit's standard-cell netlists carry no junction areas, so the logic is simulated without them.
+The first whole run at ss_cold and ff_hot loaded a wrong scan word, so the test bus stayed off. Every digital input went from its 1 kohm pin and 2 pF pad straight to the clock pins of up to fourteen flops, with an edge of about 4 ns. Which bit went wrong changed with the solver's settings, and with a 10 ohm source the same logic loaded the word correctly. Each digital input now passes through a two-inverter buffer (inputbuffer) before the logic and the clock generator, and the word then loaded at all three corners at the bench's step. The load still depended on the step (see Scan register in the solver), so the slow edge is not known to be the whole cause. The kit's standard-cell netlists carry no junction areas, so the logic is simulated without them.
 
 The first measure of the half-rate content of vB, a second difference of the held values, read 0.48 mV on a clean 2 kHz sine of 50 mV, so it measured the signal's own curvature. It now multiplies the held values by (-1)^n and averages over 32 holds, which reads nearly zero on that sine.
 
@@ -44,13 +44,21 @@ The third had source and drain on vdd with the body on vss. The depletion capaci
 
 The dummy now has source and body on c and its drain on vdd, so its gate and source never differ. It is a regular-threshold device, because the lvt device's off-current at ff_hot (93 pA) would set an offset of several millivolts on c, against 16 pA for the regular one.
 
+## Static switches at the slow corner
+
+Both OTAs had a negative phase margin at ss_cold at f0 code 1 (-23.6 deg at worst), and the whole filter oscillated there. A minimum regular transmission gate is about 660 kohm at mid-rail at 1.62 V, ss and 0 C, against 26 kohm at tt, and the static bank selectors and bank-2 routing switches behind the code-1 bank put up to 80 deg of lag into each OTA's feedback. A larger Miller capacitor alone reached 46 deg with the unity-gain frequency at 133 kHz. A lead zero near 400 kHz with more first-stage current reached 63.7 deg at every corner, but the filter bench then rang at its 0.5 us step and q_error at tt rose to 16.2 %, so that OTA was not taken. Wider clocked gates made the margin worse, because they speed the positive path through Y1.
+
+The selector and the static switch now use nfet_01v8_lvt (0.42/0.15) and pfet_01v8_lvt (0.84/0.35, its shortest length) at the same widths, which are about 31 kohm at mid-rail at ss_cold. The clocked gates of the bilinear elements stay regular. In `signoff sim signoff/nikgic.toml ota_loop` on the schematic the worst margin is then 67.9 deg at tt, 70.0 at ss_cold and 63.3 at ff_hot, and `signoff sim signoff/nikgic.toml filter` rings at all three corners (f0 error 0.51 to 0.59 %, Q error 8.7 to 11.7 %).
+
+## Scan register in the solver
+
+The scan word loaded right or wrong with the solver's step (0.5 us trap right, 0.25 us and gear wrong), and a read-back of the word through scan_out went wrong even where the load was right. A scratch deck of the input buffers and the controller alone, not kept in the project, showed the cause. Across a buffered clock edge the solver took steps of 1 to 3 ns, and within one step a flop of the shift chain passed a bit through two stages, or a flop changed state while its clock and data stayed steady (on the falling edge of scan_load). A maximum step of 20 ns over the whole run did not help. Forced time points every 25 ps through 12 ns around every digital edge gave the right word at both steps but made the deck 18 times slower.
+
+The filter bench now forces a time point every 50 ps from 3 to 6 ns after each rising edge of scan_clk and each edge of scan_load, where the buffered edge reaches the flops. In the scratch deck this loaded and read back the right word at steps of 0.5 and 0.25 us, and 100 ps points did not. The bench reads the loaded word back through scan_out and fails the run when any bit differs. A pulse source with zero width sets only its first breakpoint in ngspice, so the sources that force the points have equal rise, width and fall.
+
 ## Open design issues
 
-Both OTAs had a negative phase margin at ss_cold at f0 code 1 (-23.6 deg at worst), and the whole filter oscillated there. A minimum transmission gate is about 660 kohm at mid-rail at 1.62 V, ss and 0 C, against 26 kohm at tt, so the code-1 bank behind its switches puts up to 80 deg of lag into each OTA's feedback. Code 15 puts fifteen units of switch in parallel and stays stable. A larger Miller capacitor alone reached 46 deg with the unity-gain frequency at 133 kHz. A lead zero near 400 kHz with more first-stage current reached 63.7 deg at every corner, but the filter bench then rang at its 0.5 us step and q_error at tt rose to 16.2 %, so that OTA was not taken. With every switch ten times wider the present OTA kept 69.7 deg at ss_cold, so wider or lower-threshold switches are the fix that remains to be made.
-
-The scan word loads correctly in the filter bench at its 0.5 us step at all three corners, but with a 0.25 us step or with gear integration the test bus stayed off. The cause is not found.
-
-Q is 10 % low at tt. By hand estimate most of it comes from the plate junctions and wire of the Q halves, a few femtofarads on each 12.5 fF element, while Cr carries about the same parasitics on 200 fF. This has not been separated by simulation yet.
+Q is 9 to 12 % low at the three corners. By hand estimate most of it comes from the plate junctions, clocked gates and wire of the Q halves, a few femtofarads on each 12.5 fF element, while Cr carries about the same parasitics on 200 fF. This has not been separated by simulation yet.
 
 The notch is only about 12 dB deep at f0 at tt. In this element assignment the stray capacitance on node a moves the zero away from f0, and about 50 fF was found there against the 15 fF that the budget allows.
 
