@@ -26,20 +26,23 @@ nikgic is a programmable switched-capacitor biquad for a wearable chip that reco
 
 ## Results
 
-Figures from `signoff run signoff/nikgic.toml` on 2026-12-23 in a fresh clone, simulated on the schematic (junction areas and estimated wire loads, no layout extracted) with the synthesised logic as kit transistors. The filter row is the whole circuit at f0 code 1, bandpass, Q code 1, with a 0.1 V step released by the sequencer and recorded on the test bus.
+Figures from `signoff run signoff/nikgic.toml` in `.ci/run` on 2026-12-23 in a fresh clone, simulated on the schematic (junction areas and estimated wire loads, no layout extracted) with the synthesised logic as kit transistors. The filter row is the whole circuit at f0 code 1, bandpass, Q code 1, with a 0.1 V step released by the sequencer and recorded on the test bus.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| f0 error, code 1, bandpass, Q = 4 | 2 % at tt, 3 % at corners | 0.46 % | oscillates | 0.32 % | met at tt, open at corners |
-| Q error at Q = 4 | 15 % | 10.1 % | oscillates | 12.4 % | open at ss_cold |
-| OTA phase margin, 40 cases a corner | 55 deg | 70.9 deg | -23.6 deg | 64.0 deg | open at ss_cold |
+| f0 error, code 1, bandpass, Q = 4 | 2 % at tt, 3 % at corners | 0.59 % | 0.51 % | 0.59 % | met on the schematic |
+| Q error at Q = 4 | 15 % | 9.9 % | 8.7 % | 11.7 % | met on the schematic |
+| OTA phase margin, 40 cases a corner | 55 deg | 67.9 deg | 70.0 deg | 63.3 deg | met |
 | bias error 300 us into a 100 us ramp | 5 % | 0.0001 % | 0.00001 % | 0.0003 % | met |
 | total power, clock running | 20 uW at tt | 10.0 uW | 7.5 uW | 15.0 uW | met |
-| f0 error, lowpass, highpass, notch, bandpass at Q = 1 | 2 % at tt | 3.11 % (lowpass) | | | open |
-| Q error in the same four settings | 15 % at tt | 10.2 % | | | met |
+| total power, stretch | 10 uW at tt | 10.007 uW | | | missed |
+| f0 error, lowpass, highpass, notch, bandpass at Q code 7 | 2 % at tt | 3.28 % (lowpass) | | | open |
+| Q error in the same four settings | 15 % at tt | 10.4 % | | | met |
 | settled level in the same four settings | 5 % at tt | 1.7 % | | | met |
 
-At tt the filter bench also gives f0 = 1984.4 Hz against 1993.6 Hz, Q = 3.60 against 4, vcm 0.48 mV below vdd/2 at release and 0.38 mV of half-rate content on vB. The ss_cold filter run oscillates because the OTA loops are unstable at f0 code 1 there. Power at ss_cold and ff_hot is given for reference only, since the limit holds at tt. The model, agreement, mismatch and logic rows have no bench yet.
+At tt the filter bench also gives f0 = 1981.8 Hz against 1993.6 Hz, Q = 3.60 against 4, vcm 0.47 mV below vdd/2 at release and 0.43 mV of half-rate content on vB, and it reads the loaded scan word back through scan_out with no bit wrong at all three corners. Power at ss_cold and ff_hot is given for reference only, since the limit holds at tt. The f0 and Q rows must hold again once the f0 banks are drawn and extracted. The model, agreement, mismatch and logic rows have no bench yet.
+
+Each block's shortest bench was also run at eight crossings of process, supply, temperature and passives by `make crossings`, and the filter bench at half its solver step by `make filter-step`. Their results are in doc/crossings.md. The filter missed at one crossing (ff, 1.98 V, 0 C), where the sequencer dropped run during the record.
 
 Rows not met and parts not built yet are listed, each with its figure or reason, in signoff/pending.
 
@@ -52,7 +55,7 @@ make filter    # installs the Python packages, synthesises the logic and runs th
 make test      # installs the Python packages, synthesises the logic and runs the unit tests
 ```
 
-The project needs `signoff`, the sign-off command installed on the machine, together with ngspice, Yosys (with read_slang built in) and the SKY130 kit. Only its last line SIGNOFF PASS is signed off. `.ci/run` installs the packages, builds from source, runs `make test` and then `signoff run` on every configuration in signoff/, and prints signoff/pending. The last CI run, on a fresh clone with an empty HOME on an 8-core machine, took 7 min 41 s and ended SIGNOFF OPEN. The filter bench takes about 5 minutes a corner, and the three corners run side by side.
+The project needs `signoff`, the sign-off command installed on the machine, together with ngspice, Yosys (with read_slang built in) and the SKY130 kit. Only its last line SIGNOFF PASS is signed off. `.ci/run` installs the packages, builds from source, runs `make test` and then `signoff run` on every configuration in signoff/, and prints signoff/pending. The last CI run, on a fresh clone with an empty HOME on an 8-core machine, took 6 min 52 s and ended SIGNOFF OPEN. The filter bench takes about 6 minutes a corner, and the three corners run side by side.
 
 ## Ports
 
