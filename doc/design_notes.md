@@ -60,6 +60,10 @@ The filter bench now forces a time point every 50 ps from 3 to 6 ns after each r
 
 Q is 9 to 12 % low at the three corners. By hand estimate most of it comes from the plate junctions, clocked gates and wire of the Q halves, a few femtofarads on each 12.5 fF element, while Cr carries about the same parasitics on 200 fF. This has not been separated by simulation yet.
 
+In `make crossings` at ff, 1.98 V and 0 C the filter rang for about 1.1 ms after release, and then the sequencer dropped run with no edge on start or rst_n, so the filter went back to reset and gave no f0 or Q. The clock edges that the sequencer counts get no forced time points, so a flop flipped by the solver, as in the scan register, is one possible cause. It has not been told apart from a fault of the logic.
+
+With the lvt static switches, lowpass f0 in the topologies bench rose from +3.11 % to +3.28 % at tt. The stray on b raises lowpass f0 by Cb/2C with nothing to cancel it, and the trim against it is to be sized with the extracted bank.
+
 The notch is only about 12 dB deep at f0 at tt. In this element assignment the stray capacitance on node a moves the zero away from f0, and about 50 fF was found there against the 15 fF that the budget allows.
 
 ## OTA loop bench
