@@ -55,7 +55,7 @@ make filter    # installs the Python packages, synthesises the logic and runs th
 make test      # installs the Python packages, synthesises the logic and runs the unit tests
 ```
 
-The project needs `signoff`, the sign-off command installed on the machine, together with ngspice, Yosys (with read_slang built in) and the SKY130 kit. Only its last line SIGNOFF PASS is signed off. `.ci/run` installs the packages, builds from source, runs `make test` and then `signoff run` on every configuration in signoff/, and prints signoff/pending. The last CI run, on a fresh clone with an empty HOME on an 8-core machine, took 6 min 52 s and ended SIGNOFF OPEN. The filter bench takes about 6 minutes a corner, and the three corners run side by side.
+The project needs `signoff`, the sign-off command installed on the machine, together with ngspice, Yosys (with read_slang built in) and the SKY130 kit. Only its last line SIGNOFF PASS is signed off. `.ci/run` installs the packages, builds from source, runs `make test` and then `signoff run` on every configuration in signoff/, and prints signoff/pending. The last CI run, on a fresh clone beside ../shared with an empty HOME on an 8-core machine, took 8 min 44 s and ended SIGNOFF OPEN. The filter bench takes about 6 minutes a corner, and the three corners run side by side.
 
 ## Ports
 
