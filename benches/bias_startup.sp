@@ -23,14 +23,14 @@ alter @vdd[pwl] = [ 0 $&vfull 1 $&vfull ]
 op
 let ifinal = i(vsense)
 let final_na = ifinal*1e9
-* window around the 200 nA design current, wide enough for the corners
-* (about 170 nA at ss_cold and 250 nA at ff_hot)
+* window around the 100 nA design current, wide enough for the corners
+* (about 85 nA at ss_cold and 125 nA at ff_hot)
 if $i300_v gt 999
   echo "settle: the 300 us measurement failed"
   let settle_error_pct = 100
 else
-  if (final_na lt 140) | (final_na gt 280)
-    echo "settle: final current outside the 140 to 280 nA window, the reference is not running"
+  if (final_na lt 70) | (final_na gt 140)
+    echo "settle: final current outside the 70 to 140 nA window, the reference is not running"
     let settle_error_pct = 100
   else
     let settle_error_pct = 100*abs($i300_v - ifinal)/ifinal

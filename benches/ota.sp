@@ -5,7 +5,7 @@ ota characterization
 vsupply vdd 0 {vdd}
 
 * follower loop with vout and the test bus as load
-ibiasloop vdd biasloop 0.2u
+ibiasloop vdd biasloop 0.1u
 vcmloop cmloop 0 {vdd/2}
 vshift inloop cmloop dc 0
 xloop inloop gateloop outloop biasloop vdd 0 ota
@@ -19,7 +19,7 @@ xbusloop outloop padloop 0 sky130_fd_pr__res_high_po w=0.35 l=200
 cpadloop padloop 0 10p
 
 * follower loop with 0.5 pF alone
-ibiaslight vdd biaslight 0.2u
+ibiaslight vdd biaslight 0.1u
 vcmlight inlight 0 {vdd/2}
 xlight inlight returnlight outlight biaslight vdd 0 ota
 rlevellight outlight levellight 100g
@@ -29,7 +29,7 @@ vinjectlight injectlight 0 dc 0 ac 1
 clight outlight 0 0.5p
 
 * loop with a feedback factor near one half, as ota b has in bandpass
-ibiashalf vdd biashalf 0.2u
+ibiashalf vdd biashalf 0.1u
 vcmhalf inhalf 0 {vdd/2}
 xhalf inhalf feedbackhalf outhalf biashalf vdd 0 ota
 rlevelhalf outhalf levelhalf 100g
@@ -44,7 +44,7 @@ xbushalf outhalf padhalf 0 sky130_fd_pr__res_high_po w=0.35 l=200
 cpadhalf padhalf 0 10p
 
 * output swing, a level shift holds the output at vcm plus vtarget
-ibiasswing vdd biasswing 0.2u
+ibiasswing vdd biasswing 0.1u
 vcmswing inswing 0 {vdd/2}
 xswing inswing feedbackswing outswing biasswing vdd 0 ota
 vtarget outswing feedbackswing dc 0
@@ -52,7 +52,7 @@ cswing outswing 0 2p
 
 * follower for the step, the input capacitance and the supply current
 vsupplystep vddstep 0 {vdd}
-ibiasstep vddstep biasstep 0.2u
+ibiasstep vddstep biasstep 0.1u
 vstep source 0 dc {vdd/2} ac 1 pwl(0 {vdd/2} 5u {vdd/2} 5.02u {vdd/2+0.2} 25u {vdd/2+0.2} 25.02u {vdd/2})
 rsource source instep 10k
 xstep instep outstep outstep biasstep vddstep 0 ota

@@ -3,8 +3,8 @@ vcm buffer
 vdd vdd 0 dc {vdd}
 vsupply vdd vdd_vcm dc 0
 xbias ibias_a ibias_b ibias_vcm monitor vdd 0 bias
-xdiode_a ibias_a ibias_a 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdiode_b ibias_b ibias_b 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdiode_a ibias_a ibias_a 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_b ibias_b ibias_b 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vbranch ibias_vcm ibias_pin dc 0
 xvcm out ibias_pin vdd_vcm 0 vcm
 * ac probe current into out

@@ -3,14 +3,12 @@
 xseltop0 top0 top vcm s0 vdd vss selector size=1 $ switches scale with the bit, so every bit settles alike
 xselbottom0 bottom0 bottom vcm s0 vdd vss selector size=1
 xcu0_0 top0 bottom0 f0unit
-cplate0 bottom0 vss 20f $ bottom plate to substrate, estimated
 
 * bit 1, 2 cu
 xseltop1 top1 top vcm s1 vdd vss selector size=2
 xselbottom1 bottom1 bottom vcm s1 vdd vss selector size=2
 xcu1_0 top1 bottom1 f0unit
 xcu1_1 top1 bottom1 f0unit
-cplate1 bottom1 vss 40f
 
 * bit 2, 4 cu
 xseltop2 top2 top vcm s2 vdd vss selector size=4
@@ -19,7 +17,6 @@ xcu2_0 top2 bottom2 f0unit
 xcu2_1 top2 bottom2 f0unit
 xcu2_2 top2 bottom2 f0unit
 xcu2_3 top2 bottom2 f0unit
-cplate2 bottom2 vss 80f
 
 * bit 3, 8 cu
 xseltop3 top3 top vcm s3 vdd vss selector size=8
@@ -32,11 +29,13 @@ xcu3_4 top3 bottom3 f0unit
 xcu3_5 top3 bottom3 f0unit
 xcu3_6 top3 bottom3 f0unit
 xcu3_7 top3 bottom3 f0unit
-cplate3 bottom3 vss 160f
 .ends f0bank
 
 .subckt f0unit top bottom
-* cu = 32 cr / pi = 40.74 cells, as 40 unit cells and one remainder cell
+* 38 unit cells. 32 cr/pi is 40.7 cells of 50 fF against the simulated cr, but the extracted bank
+* gives each cell about 2.9 fF more (m4 over its m3 bottom plate), and the strays on a and b lower f0
+* by about 1 % more. 38 cells, with no remainder cell, put the bandpass f0 on the extracted bank
+* at its design value.
 xc1 top bottom sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ unit cell, 50 fF
 xc2 top bottom sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xc3 top bottom sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
@@ -75,7 +74,4 @@ xc35 top bottom sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xc36 top bottom sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xc37 top bottom sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xc38 top bottom sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xc39 top bottom sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xc40 top bottom sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xremainder top bottom sky130_fd_pr__cap_mim_m3_1 w=4.16 l=4.16 $ 37 fF, sized against cr of four cells
 .ends f0unit

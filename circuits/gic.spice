@@ -30,6 +30,14 @@ xbank2in bank2bottom input notch_highpass vdd vss switch
 xbank2vcm bank2bottom vcm bandpass vdd vss switch
 xbank2 bank2top bank2bottom vcm f0_0 f0_1 f0_2 f0_3 vdd vss f0bank
 
+* lowpass trim on y3. In lowpass the stray on b raises f0 with nothing to cancel it,
+* so four unit cells join bank 1 there. Otherwise the selector shorts them on va.
+xtrimselect trimtop b va lowpass vdd vss selector
+xtrim1 trimtop va sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ unit cell, sized by run on the extracted bank
+xtrim2 trimtop va sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xtrim3 trimtop va sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xtrim4 trimtop va sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+
 * q halves, across y3 in lowpass, otherwise on node a
 xq1x q1x b a lowpass vdd vss selector
 xq1in q1y input notch_bandpass vdd vss switch
@@ -61,6 +69,11 @@ xdummyinput vdd c c c sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps
 xdummyload2 dummyload2 c vcm vss vdd vss selector size=2
 xdummyload4 dummyload4 c vcm vss vdd vss selector size=4
 xdummyload8 dummyload8 c vcm vss vdd vss selector size=8
+
+* With the drawn bank, b carries about 23 fF more than c at code 1 (strays bench, tt), the wire
+* of bank 1's top plate. Bank 2 puts the same on c in lowpass alone, so this copy joins c in the others.
+xdummywireselect dummywire vcm c lowpass vdd vss selector
+xdummywire dummywire vss sky130_fd_pr__cap_mim_m3_1 w=3.17 l=3.17 $ 22 fF
 
 * wire on the signal nodes
 cwirea a vss 5f

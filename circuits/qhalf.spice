@@ -1,5 +1,7 @@
 .subckt qhalf x y q0 q1 q2 vcm p1 p1b p2 p2b vdd vss
-* fixed quarter unit, four cells in series
+* fixed part, five cells in series
+* Each active element's switched plates carry about 1.5 fF of gate junction and overlap, which
+* moves charge with the element. Five cells in place of four take that back at q code 1.
 xftopx ftop x p1 p1b vdd vss tgate
 xfbottomy fbottom y p1 p1b vdd vss tgate
 xftopy ftop y p2 p2b vdd vss tgate
@@ -7,7 +9,8 @@ xfbottomx fbottom x p2 p2b vdd vss tgate
 xf1 ftop fmid1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ unit cell, so the ratio to cr holds at every corner
 xf2 fmid1 fmid2 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xf3 fmid2 fmid3 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xf4 fmid3 fbottom sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xf4 fmid3 fmid4 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xf5 fmid4 fbottom sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * bit 0, quarter unit
 xsel0x x0 x vcm q0 vdd vss selector
@@ -45,6 +48,7 @@ cwiref fbottom vss 1f
 cwirefmid1 fmid1 vss 0.5f
 cwirefmid2 fmid2 vss 0.5f
 cwirefmid3 fmid3 vss 0.5f
+cwirefmid4 fmid4 vss 0.5f
 cwiremid01 mid01 vss 0.5f
 cwiremid02 mid02 vss 0.5f
 cwiremid03 mid03 vss 0.5f

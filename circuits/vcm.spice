@@ -16,8 +16,8 @@ xdividerbottom5 vss vss lower4 divider sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0
 xfiltertop divider vdd divider vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.4 pF to vdd, channel on divider
 xfilterbottom vss divider vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3.4 pF to vss
 * follower, five-transistor ota in unity gain
-xbiasdiode ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ takes 200 nA from the bias block
-xtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ tail 320 nA, 1.6 times the bias
+xbiasdiode ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes 100 nA from the bias block
+xtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=4 ad=1.86 as=1.86 pd=13.38 ps=13.38 $ tail 320 nA, 3.2 times the bias
 xinput load divider tail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ weak inversion for gm, large for offset
 xfeedback out out tail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xloaddiode load load vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ wide, keeps load near vdd/2 for a small systematic offset

@@ -16,12 +16,12 @@ The plan was reviewed before design work against the specification and its locke
      - Bandpass, code 1, Q = 4. Strays on a, b and c enter the transfer function (10 fF on a lowers f0 by 0.24 %, 10 fF on b raises Q by 2.0 %, on c lowers it by 1.9 %). A bank bit cut only at its bottom plate leaves about 0.18 pF on b.
      - High
      - Stray budget of 15 fF on a and 5 fF for Cb minus Cc. A dummy input device and dummy switch load on c. Bank bits switched at both plates, deselected bits at vcm. The model takes extracted node capacitances.
-     - Rows f0_error_typ and q_error on the filter bench, schematic with junction areas and wire loads. The model's test of the stray sensitivities comes with the model.
+     - Rows f0_error_typ and q_error on the filter bench with the extracted bank, and rows stray_a and stray_b_minus_c on the strays bench. Cb minus Cc is met (0.5 fF at tt). Ca is 89 fF against 15 and stands in signoff/pending. The model's test of the stray sensitivities comes with the model.
    * - 2
      - Reset with a, b, c, vA and vB all at vcm runs each OTA open loop and slews the 20 pF vcm node, so the step becomes a ramp of up to 0.9 V.
      - High
      - Follower reset: a and the input at vcm, vA shorted to b, vB shorted to c. No OTA output is ever tied to vcm.
-     - The filter bench prints vcm_release_error_mv. The ota_loop bench runs the reset state of each OTA.
+     - Row vcm_release_error on the filter bench (3 mV), and row vcm_phase_margin on the vcm_loop bench, which includes the reset state. The ota_loop bench runs the reset state of each OTA.
    * - 3
      - The output is a staircase that updates every 15.6 us, and crossings timed on the raw record err by 0.4 to 0.8 % in f0.
      - Medium
@@ -41,12 +41,12 @@ The plan was reviewed before design work against the specification and its locke
      - In notch, highpass and bandpass, OTA B has no feedback at half the phase rate, and plate parasitics turn that mode into a growing one.
      - High
      - Unswitched Cn of 20 fF across Y4 and across Y2 in those topologies.
-     - The filter bench prints halfrate_vb_mv over the whole record. The model's eigenvalue test comes with the model.
+     - Row halfrate_vb on the filter bench (2 mV over the whole record, every corner). The model's eigenvalue test comes with the model.
    * - 7
      - The kit's MIM edge term on a 12.5 fF Q half against a 200 fF Cr moves Q by 5.4 % at ss_cold and 6.0 % at ff_hot.
      - High
      - One 50 fF unit cell for Cr, Cu and the Q units. A Q unit of U/4 is four cells in series.
-     - Row q_error at ss_cold and ff_hot on the filter bench, which rings at ss_cold since the fix of row C1.
+     - Row q_error at ss_cold and ff_hot on the filter bench with the extracted bank, and the elements bench, which prints the effective Cr and the Q-half error at every Q code.
    * - 8
      - At Q = 1 the ringing is gone after four periods, so a crossing rule rejects a good part. In lowpass at Q = 8 a 200 mV step drives the nodes beyond the input range.
      - Medium
@@ -66,16 +66,16 @@ The plan was reviewed before design work against the specification and its locke
      - A mismatch bench that varies only the banks leaves out the Cr elements, which dominate the f0 spread (0.51 against 0.11 of the cell sigma).
      - High
      - The mismatch bench must seed every unit cell of the banks, the four Cr elements and the Q elements. Every cell is its own instance in the schematic, since copies made with m= share one mismatch draw.
-     - The mismatch bench is not built yet. Its rule stands in its signoff/pending row.
+     - Row f0_mismatch_sigma on the mismatch bench, which reads every MIM cell of the banks, the Cr elements and the Q halves, and the offsets of both OTAs and the vcm buffer, from a seeded run.
    * - R3
      - Lowpass, highpass and notch paths, and the upper Q bits, are never run on transistors, so a wrong routing switch would ship unseen.
      - High
      - A transistor step run at tt in lowpass, highpass and notch at Q code 1 and in bandpass at Q code 7, each checked for f0, Q and the settled level against the topology's gain. The comparison with the model comes with the model.
-     - Rows topologies_f0_error, topologies_q_error and topologies_level_error on the topologies bench. These runs caught a dummy connection on c that moved lowpass f0 by 14 % and that no bandpass run showed. Lowpass f0 is still 3.1 % high and is listed in signoff/pending.
+     - Rows topologies_f0_error, topologies_q_error and topologies_level_error on the topologies bench. These runs caught a dummy connection on c that moved lowpass f0 by 14 % and that no bandpass run showed. Lowpass f0 is met since the lowpass trim of row C3.
    * - R4
      - The bias start-up figure taken against the end of the same ramp run passes when the reference never starts.
      - High
-     - The final current comes from a separate operating point in the live state, checked against a window of 140 to 280 nA.
+     - The final current comes from a separate operating point in the live state, checked against a window of 70 to 140 nA around the 100 nA of one unit.
      - Row bias_startup on the bias_startup bench.
 
 Review of the first cut
@@ -100,18 +100,18 @@ The first whole-circuit landing was reviewed by measurement (CI on a fresh clone
    * - C2
      - Q is 9 to 12 % low at the corners, an additive damping error of about 0.027 in 1/Q.
      - High
-     - Open. Shared clocked gates for each Q half and the fixed quarter unit sized against its extracted value come with the extracted bank.
-     - Row q_error at every corner, met on the schematic with 3.3 % to spare at ff_hot.
+     - The elements bench showed that the Q halves' switched-plate parasitics carry the whole error. Shared clocked gates were tried and made it worse. The fixed part is five cells in series, and a 22 fF dummy on c balances the drawn bank's wire on b.
+     - Row q_error at every corner with the extracted bank, and the elements bench.
    * - C3
      - Lowpass f0 is 3.3 % high at tt, because the stray on b raises it by Cb/2C with nothing to cancel it.
      - High
-     - Open. A trim sized on the netlist with the extracted bank.
-     - Row topologies_f0_error, listed in signoff/pending.
+     - Four unit cells join bank 1 from b to vA in lowpass alone, sized on the netlist with the extracted bank. The f0unit cell count is sized against the simulated Cr on the same netlist.
+     - Row topologies_f0_error with the extracted bank.
    * - C4
      - The notch is about 12 dB deep at f0.
      - Medium
-     - Open.
-     - notch_depth in signoff/pending.
+     - Open. The bilinear conductance from c to vcm in notch is not built.
+     - Rows notch_depth (30 dB, met at 30.4 dB at tt) and notch_frequency_error (2 %, missed at 6.9 % and listed in signoff/pending) on the notch bench.
    * - C5
      - The scan word loaded or not with the solver's step, and one step of a few ns could flip flops of the shift chain.
      - High
@@ -125,13 +125,13 @@ The first whole-circuit landing was reviewed by measurement (CI on a fresh clone
    * - C7
      - Power is 10.007 uW against the 10 uW stretch.
      - Low
-     - Open.
-     - Row power_stretch, printed as missed.
+     - One bias unit, 100 nA, into a diode of one unit in each OTA and the vcm buffer, with the same mirror ratios. The monitor branch is not gated.
+     - Row power_stretch, met at 9.59 uW at tt.
    * - C8
      - The OTA's devices carry m=, which share one mismatch draw.
      - Medium
-     - Open, with the mismatch bench.
-     - mismatch in signoff/pending.
+     - Each copy in the OTA is its own device line.
+     - Row f0_mismatch_sigma on the mismatch bench.
    * - C9
      - The extractor's crossing rule is sensitive to tester noise and drift.
      - Medium
@@ -141,4 +141,4 @@ The first whole-circuit landing was reviewed by measurement (CI on a fresh clone
      - The code-15 margin, the vcm follower's stability, the crossing runs and the node-a stray were on no list, and some covers above named tests that did not hold.
      - Medium
      - The ota_loop bench runs code 15 at every corner, the crossings are a make target, and the rest are listed.
-     - vcm_stability and stray_budget in signoff/pending. Rows 1, 2 and 6 above print strays, vcm error and half-rate content with no limit, so those covers are partial.
+     - Rows vcm_phase_margin, stray_a, stray_b_minus_c, vcm_release_error and halfrate_vb. The crossings in doc/crossings.md were run before the bank was drawn.

@@ -19,6 +19,23 @@ def columns(path):
     return data[:, 0], data[:, 1::2]
 
 
+def read_record(path, vectors):
+    """Time and the named vectors of one wrdata record, refused when a value is missing or not finite."""
+    if not path.is_file():
+        raise ExtractionError(f"no record {path}")
+    try:
+        time, values = columns(path)
+    except (OSError, ValueError) as error:
+        raise ExtractionError(f"cannot read {path}: {error}") from None
+    if values.shape[1] != len(vectors):
+        raise ExtractionError(f"{path} holds {values.shape[1]} vectors where {len(vectors)} were expected")
+    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(values)):
+        raise ExtractionError(f"{path} holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise ExtractionError(f"{path} has a time that does not rise")
+    return time, dict(zip(vectors, values.T))
+
+
 def release_time(time, run, vdd):
     high = np.nonzero(run > vdd / 2)[0]
     if not len(high) or high[0] == 0:
@@ -49,13 +66,14 @@ def main():
     time, values = columns(folder / "record.dat")
     testbus, vb, vcm, run = values.T
     release = release_time(time, run, vdd)
+    # printed before the extraction, so that a record it refuses still shows them
+    print(f"vcm_release_error_mv = {1e3 * (np.interp(release, time, vcm) - vdd / 2):.4g}", flush=True)
+    print(f"halfrate_vb_mv = {half_rate_mv(time, vb, release, time[-1]):.4g}", flush=True)
     result = extract(time, testbus, release, F0_DESIGN_HZ, Q_DESIGN, clock_hz=CLOCK_HZ, phase_origin=release)
     print(f"f0_hz = {result.f0_hz:.6g}")
     print(f"q = {result.q:.6g}")
     print(f"f0_error_pct = {100 * abs(result.f0_hz / F0_DESIGN_HZ - 1):.4g}")
     print(f"q_error_pct = {100 * abs(result.q / Q_DESIGN - 1):.4g}")
-    print(f"vcm_release_error_mv = {1e3 * (np.interp(release, time, vcm) - vdd / 2):.4g}")
-    print(f"halfrate_vb_mv = {half_rate_mv(time, vb, release, time[-1]):.4g}")
 
 
 if __name__ == "__main__":

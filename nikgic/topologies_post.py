@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from nikgic.extractor import ExtractionError, extract
-from nikgic.filter_post import CLOCK_HZ, F0_DESIGN_HZ, columns, release_time
+from nikgic.filter_post import CLOCK_HZ, F0_DESIGN_HZ, read_record, release_time
 
 # record, response, q code, gain from the step to the settled output
 CASES = (
@@ -29,22 +29,8 @@ def level_error_pct(settled, vcm, step, gain):
     return 100 * abs((settled - vcm) - gain * step) / abs(step)
 
 
-def read_record(path):
-    if not path.is_file():
-        raise ExtractionError(f"no record {path}")
-    try:
-        time, values = columns(path)
-    except (OSError, ValueError) as error:
-        raise ExtractionError(f"cannot read {path}: {error}") from None
-    if values.shape[1] != len(VECTORS):
-        raise ExtractionError(f"{path} holds {values.shape[1]} vectors where {len(VECTORS)} were expected")
-    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(values)):
-        raise ExtractionError(f"{path} holds a value that is not finite")
-    return time, dict(zip(VECTORS, values.T))
-
-
 def measure(path, response, code, gain, vdd):
-    time, record = read_record(path)
+    time, record = read_record(path, VECTORS)
     release = release_time(time, record["run"], vdd)
     q_nominal = nominal_q(code)
     result = extract(

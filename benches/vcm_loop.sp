@@ -1,0 +1,165 @@
+vcm follower loop gain on the filter's load, each clock phase frozen
+.include ../circuits/gic.spice
+.csparam vdd={vdd}
+
+vsupply vdd 0 {vdd}
+xbias ibias_a ibias_b ibias_vcm monitor vdd 0 bias
+xvcm vcm ibias_vcm vdd 0 vcm
+xcore vin vcm a b c va vb vout run reset lowpass highpass bandpass notch_bandpass notch_highpass notch_lowpass cn f0_0 f0_1 f0_2 f0_3 q_0 q_1 q_2 p1 p1b p2 p2b vdd 0 gic
+xota_a a b va ibias_a vdd 0 ota
+xota_b b c vb ibias_b vdd 0 ota
+xtest testbus vout va vb vcm monitor sel_vout sel_va sel_vb sel_vcm sel_monitor vdd 0 testbus
+
+* The follower's feedback gate is its output node inside the cell, so the loop has no wire to break.
+* The loop gain comes from the closed loop instead. A current into the divider node gives
+* h = v(vcm)/v(divider), and a unity-feedback amplifier whose two inputs have the same gain has
+* loop gain h/(1 - h), with every load on vcm inside it. The 5-transistor pair meets that up to its
+* common-mode rejection times the mirror's lag. A copy of the cell with that gate broken out through
+* 1 GH and 1 F gave margins 0.6 to 0.9 deg lower and crossings 1.2 to 1.6 % lower, at all three corners.
+iinject 0 xvcm.divider dc 0 ac 1
+
+* A frozen phase leaves plates with no dc path. These inductors hold the reset state's
+* operating point (a at vcm, each ota a follower) and are open over the sweep, as in the
+* ota loop bench. rshunt gives the series nodes of the q halves a level.
+lholda a vcm 1e9
+lholdb va b 1e9
+lholdc vb c 1e9
+.options rshunt=1e12
+.nodeset v(a)={vdd/2} v(b)={vdd/2} v(c)={vdd/2} v(va)={vdd/2} v(vb)={vdd/2} v(vcm)={vdd/2}
+
+* input, loads and pad
+vsource source 0 {vdd/2}
+rsource source vin 1k
+cvout vout 0 2p
+ctestbus testbus 0 10p
+
+* control levels, set for each case below
+vrun run 0 {vdd}
+vreset reset 0 0
+vlowpass lowpass 0 0
+vhighpass highpass 0 0
+vbandpass bandpass 0 0
+vnotch_bandpass notch_bandpass 0 0
+vnotch_highpass notch_highpass 0 0
+vnotch_lowpass notch_lowpass 0 0
+vcn cn 0 0
+vf0_0 f0_0 0 {vdd}
+vf0_1 f0_1 0 0
+vf0_2 f0_2 0 0
+vf0_3 f0_3 0 0
+vq_0 q_0 0 {vdd}
+vq_1 q_1 0 0
+vq_2 q_2 0 0
+vp1 p1 0 {vdd}
+vp1b p1b 0 0
+vp2 p2 0 0
+vp2b p2b 0 {vdd}
+vsel_vout sel_vout 0 {vdd}
+vsel_va sel_va 0 0
+vsel_vb sel_vb 0 0
+vsel_vcm sel_vcm 0 0
+vsel_monitor sel_monitor 0 0
+
+.save v(vcm) v(xvcm.divider)
+
+.control
+set num_threads=1
+let failed = 0
+
+* levels by topology, in the order notch, highpass, bandpass, lowpass
+compose lowpasslevel values 0 0 0 1
+compose highpasslevel values 0 1 0 0
+compose bandpasslevel values 0 0 1 0
+compose notchbandpasslevel values 1 0 1 0
+compose notchhighpasslevel values 1 1 0 0
+compose notchlowpasslevel values 1 0 0 1
+compose cnlevel values 1 1 1 0
+
+* every topology at f0 codes 1 and 15 with vout on the test bus, then bandpass at
+* code 1 in reset and with vcm on the test bus, whose 200 kohm and 10 pF pad load vcm
+compose resetlevel values 0 1 0
+compose buslevel values 0 0 1
+let s = 0
+foreach state run reset testbus
+  let resetstate = resetlevel[s]
+  let onbus = buslevel[s]
+  foreach code 1 15
+    let t = 0
+    foreach topology notch highpass bandpass lowpass
+      if s = 0 or (t = 2 and $code = 1)
+        foreach phase 1 2
+          echo "case f0 code $code, $topology, phase $phase, $state state"
+          let wide = $code gt 1
+          let first = 2 - $phase
+          alter vrun dc = vdd*(1 - resetstate)
+          alter vreset dc = vdd*resetstate
+          alter vlowpass dc = vdd*lowpasslevel[t]
+          alter vhighpass dc = vdd*highpasslevel[t]
+          alter vbandpass dc = vdd*bandpasslevel[t]
+          alter vnotch_bandpass dc = vdd*notchbandpasslevel[t]
+          alter vnotch_highpass dc = vdd*notchhighpasslevel[t]
+          alter vnotch_lowpass dc = vdd*notchlowpasslevel[t]
+          alter vcn dc = vdd*cnlevel[t]
+          alter vf0_1 dc = vdd*wide
+          alter vf0_2 dc = vdd*wide
+          alter vf0_3 dc = vdd*wide
+          alter vp1 dc = vdd*first
+          alter vp1b dc = vdd*(1 - first)
+          alter vp2 dc = vdd*(1 - first)
+          alter vp2b dc = vdd*first
+          alter vsel_vout dc = vdd*(1 - onbus)
+          alter vsel_vcm dc = vdd*onbus
+          ac dec 40 100 100meg
+
+          let closed = v(vcm)/v(xvcm.divider)
+          let loop = closed/(1 - closed)
+          let magnitude = db(loop)
+          let angle = 180/pi*cph(loop)
+          let hertz = real(frequency)
+
+          * worst margin over every unity crossing
+          let points = length(magnitude)
+          let crossings = 0
+          let vcm_pm_deg = 1e99
+          let vcm_ugf_khz = 0
+          let k = 0
+          while k lt points - 1
+            if magnitude[k]*magnitude[k+1] le 0 and magnitude[k] ne magnitude[k+1]
+              let share = magnitude[k]/(magnitude[k] - magnitude[k+1])
+              let margin = 180 + angle[k] + share*(angle[k+1] - angle[k])
+              let margin = margin - 360*floor((margin + 180)/360)
+              if margin lt vcm_pm_deg
+                let vcm_pm_deg = margin
+                let vcm_ugf_khz = hertz[k]*(hertz[k+1]/hertz[k])^share/1e3
+              end
+              let crossings = crossings + 1
+            end
+            let k = k + 1
+          end
+          let vcm_dc_gain_db = magnitude[0]
+          if crossings = 0
+            echo "no unity crossing for f0 code $code, $topology, phase $phase, $state state"
+            let failed = failed + 1
+          else
+            if vcm_dc_gain_db le 0
+              echo "loop gain not above unity at 100 Hz for f0 code $code, $topology, phase $phase, $state state"
+              let failed = failed + 1
+            else
+              print vcm_pm_deg vcm_ugf_khz vcm_dc_gain_db
+            end
+          end
+          destroy all
+        end
+      end
+      let t = t + 1
+    end
+  end
+  let s = s + 1
+end
+
+if failed gt 0
+  echo failed cases $&failed
+  quit 1
+end
+.endc
+.end

@@ -26,23 +26,32 @@ nikgic is a programmable switched-capacitor biquad for a wearable chip that reco
 
 ## Results
 
-Figures from `signoff run signoff/nikgic.toml` in `.ci/run` on 2026-12-23 in a fresh clone, simulated on the schematic (junction areas and estimated wire loads, no layout extracted) with the synthesised logic as kit transistors. The filter row is the whole circuit at f0 code 1, bandpass, Q code 1, with a 0.1 V step released by the sequencer and recorded on the test bus.
+Figures from `signoff sim signoff/nikgic.toml BENCH` on 2026-12-23, with both f0 banks simulated from the drawn bank as Magic extracts it (capacitance only) and every other block from its schematic (junction areas and estimated wire loads), and with the synthesised logic as kit transistors. The kit's standard-cell netlists carry no junction areas, so the logic is simulated without them. The filter row is the whole circuit at f0 code 1, bandpass, Q code 1, with a 0.1 V step released by the sequencer and recorded on the test bus.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| f0 error, code 1, bandpass, Q = 4 | 2 % at tt, 3 % at corners | 0.59 % | 0.51 % | 0.59 % | met on the schematic |
-| Q error at Q = 4 | 15 % | 9.9 % | 8.7 % | 11.7 % | met on the schematic |
-| OTA phase margin, 40 cases a corner | 55 deg | 67.9 deg | 70.0 deg | 63.3 deg | met |
-| bias error 300 us into a 100 us ramp | 5 % | 0.0001 % | 0.00001 % | 0.0003 % | met |
-| total power, clock running | 20 uW at tt | 10.0 uW | 7.5 uW | 15.0 uW | met |
-| total power, stretch | 10 uW at tt | 10.007 uW | | | missed |
-| f0 error, lowpass, highpass, notch, bandpass at Q code 7 | 2 % at tt | 3.28 % (lowpass) | | | open |
-| Q error in the same four settings | 15 % at tt | 10.4 % | | | met |
-| settled level in the same four settings | 5 % at tt | 1.7 % | | | met |
+| f0 error, code 1, bandpass, Q = 4 | 2 % at tt, 3 % at corners | 0.02 % | 0.89 % | 0.67 % | met, extracted bank |
+| Q error at Q = 4 | 15 % | 0.5 % | 1.1 % | 1.8 % | met, extracted bank |
+| OTA phase margin, 40 cases a corner | 55 deg | 67.5 deg | 68.6 deg | 63.0 deg | met, extracted bank |
+| vcm follower margin, 20 cases a corner | 55 deg | 88.5 deg | 88.7 deg | 88.3 deg | met, extracted bank |
+| bias error 300 us into a 100 us ramp | 5 % | 0.0004 % | 0.0001 % | 0.0002 % | met |
+| total power, clock running | 20 uW at tt | 9.59 uW | 7.19 uW | 14.4 uW | met |
+| total power, stretch | 10 uW at tt | 9.59 uW | | | met |
+| f0 error, lowpass, highpass, notch, bandpass at Q code 7 | 2 % at tt | 0.56 % | | | met, extracted bank |
+| Q error in the same four settings | 15 % at tt | 3.6 % | | | met, extracted bank |
+| settled level in the same four settings | 5 % at tt | 1.6 % | | | met, extracted bank |
+| f0 spread, one sigma, 20 seeds | 1 % | 0.043 % | | | met, extracted bank |
+| vcm at release | 3 mV | -0.53 mV | -1.64 mV | 0.63 mV | met, extracted bank |
+| half-rate content of vB | 2 mV | 0.38 mV | 0.36 mV | 0.48 mV | met, extracted bank |
+| stray on a, code 1 | 15 fF at tt | 89.1 fF | | | missed, extracted bank |
+| stray on b less stray on c, code 1 | 5 fF at tt | 0.5 fF | | | met, extracted bank |
+| notch depth, deepest point | 30 dB at tt | 30.4 dB | | | met, extracted bank |
+| notch frequency against f0 | 2 % at tt | 6.9 % | | | missed, extracted bank |
+| bank ratio error, codes 2 to 15 against code 1 | 0.2 % | 0.02 % | 0.02 % | 0.03 % | met, extracted bank alone |
 
-At tt the filter bench also gives f0 = 1981.8 Hz against 1993.6 Hz, Q = 3.60 against 4, vcm 0.47 mV below vdd/2 at release and 0.43 mV of half-rate content on vB, and it reads the loaded scan word back through scan_out with no bit wrong at all three corners. Power at ss_cold and ff_hot is given for reference only, since the limit holds at tt. The f0 and Q rows must hold again once the f0 banks are drawn and extracted. The model, agreement, mismatch and logic rows have no bench yet.
+The filter bench also reads the loaded scan word back through scan_out at every corner and fails on any wrong bit. The power at ss_cold and ff_hot is for reference only, since the limit holds at tt. The mismatch row runs at tt, where signoff seeds its samples. The bank row comes from signoff/f0bank.toml, which also passes the kit's DRC in KLayout and Magic's full rules, LVS and extraction of the drawn bank. The f0unit cell count is sized on Magic's extraction, which gives each unit cell about 2.9 fF more than its MIM model (doc/design_notes.md, Drawn f0 bank).
 
-Each block's shortest bench was also run at eight crossings of process, supply, temperature and passives by `make crossings`, and the filter bench at half its solver step by `make filter-step`. Their results are in doc/crossings.md. The filter missed at one crossing (ff, 1.98 V, 0 C), where the sequencer dropped run during the record.
+Each block's shortest bench was also run at eight crossings of process, supply, temperature and passives by `make crossings`, and the filter bench at half its solver step by `make filter-step`, before the bank was drawn. Their results are in doc/crossings.md. The filter missed at one crossing (ff, 1.98 V, 0 C), where the sequencer dropped run during the record.
 
 Rows not met and parts not built yet are listed, each with its figure or reason, in signoff/pending.
 
@@ -51,11 +60,11 @@ Rows not met and parts not built yet are listed, each with its figure or reason,
 Two commands set up and run the project on a fresh machine with the kit under PDK_ROOT:
 
 ```
-make filter    # installs the Python packages, synthesises the logic and runs the filter bench at tt; prints f0_hz and q
+make filter    # installs the Python packages, synthesises the logic, draws the f0 bank and runs the filter bench at tt; prints f0_hz and q
 make test      # installs the Python packages, synthesises the logic and runs the unit tests
 ```
 
-The project needs `signoff`, the sign-off command installed on the machine, together with ngspice, Yosys (with read_slang built in) and the SKY130 kit. Only its last line SIGNOFF PASS is signed off. `.ci/run` installs the packages, builds from source, runs `make test` and then `signoff run` on every configuration in signoff/, and prints signoff/pending. The last CI run, on a fresh clone beside ../shared with an empty HOME on an 8-core machine, took 8 min 44 s and ended SIGNOFF OPEN. The filter bench takes about 6 minutes a corner, and the three corners run side by side.
+The project needs `signoff`, the sign-off command installed on the machine, together with ngspice, Yosys (with read_slang built in), Magic for the bank's drawing, KLayout for its picture, and the SKY130 kit. Only its last line SIGNOFF PASS is signed off. `.ci/run` installs the packages, builds from source, runs `make test`, draws the bank, runs `signoff run` on every configuration in signoff/ side by side, and prints signoff/pending. The last CI run, on a fresh clone beside ../shared with an empty HOME on an 8-core machine, took 8 min 44 s and ended SIGNOFF OPEN. The filter bench takes about 6 minutes a corner, and the three corners run side by side.
 
 ## Ports
 
@@ -94,9 +103,16 @@ After rst_n the shadow register holds bandpass, f0 code 1, Q code 1, with the te
 |---|---|
 | circuits | one block a file, SPICE subcircuits on the kit's devices |
 | rtl | scan register, decoder, sequencer and the controller top |
-| scripts | synthesis script and the netlister that writes build/controller.spice |
-| benches | ngspice decks for the filter, the OTA loops, the bias start-up, the OTA and vcm |
-| nikgic | the f0 and Q extractor and the filter bench's post script |
-| tests | unit tests of the extractor, with records written by tests/cases/generate.py |
-| signoff | the locked limits, the configuration and the pending list |
-| doc | design review table, design notes and the crossing runs |
+| scripts | synthesis script, the netlister that writes build/controller.spice, and the f0 bank's drawing script with its picture |
+| benches | ngspice decks for the filter, the topologies, the OTA loops, the vcm loop, the node strays, the notch, the element values, the bank, the bias start-up, the OTA and vcm |
+| nikgic | the f0 and Q extractor, the post scripts, the mismatch bench and the first part of the model |
+| tests | unit tests of the extractor, the model and the mismatch bench, records written by tests/cases/generate.py, and the planted faults |
+| signoff | the locked limits, the filter and bank configurations and the pending list |
+| doc | design review table, design notes, the crossing runs and the bank's layout |
+
+## Planted faults
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| the OTA's input pair takes its gates from the wrong inputs | tests/faults/ota_inputs_swapped.patch | ota_phase_margin, negative at every corner |
+| the end dummy above the bit-0 column is wired as a unit of bit 0 | tests/faults/dummy_plate_on_top.patch | LVS of the drawn bank |

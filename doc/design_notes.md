@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while building the filter, with its cause and the fix that is now in the design or the bench. Every figure here comes from a schematic simulation at the corner named, either a project bench run with `signoff sim` while designing or a scratch deck of the same blocks that is not kept in the project. No layout is extracted yet.
+Each entry is a failure met while building the filter, with its cause and the fix that is now in the design or the bench. Every figure here comes from a simulation at the corner named, either a project bench run with `signoff sim` while designing or a scratch deck of the same blocks that is not kept in the project. Figures before the section Drawn f0 bank are from the schematic. From there on the two f0 banks are simulated from the drawn bank, extracted by Magic with capacitance only, and every other block from its schematic.
 
 ## Bias
 
@@ -56,15 +56,29 @@ The scan word loaded right or wrong with the solver's step (0.5 us trap right, 0
 
 The filter bench now forces a time point every 50 ps from 3 to 6 ns after each rising edge of scan_clk and each edge of scan_load, where the buffered edge reaches the flops. In the scratch deck this loaded and read back the right word at steps of 0.5 and 0.25 us, and 100 ps points did not. The bench reads the loaded word back through scan_out and fails the run when any bit differs. A pulse source with zero width sets only its first breakpoint in ngspice, so the sources that force the points have equal rise, width and fall.
 
-## Open design issues
+## Q element
 
-Q is 9 to 12 % low at the three corners. By hand estimate most of it comes from the plate junctions, clocked gates and wire of the Q halves, a few femtofarads on each 12.5 fF element, while Cr carries about the same parasitics on 200 fF. This has not been separated by simulation yet.
+Q was 9 to 12 % low at the three corners. The elements bench (benches/elements.sp) holds a bilinear element and a Q half between two DC sources at vcm plus and minus 20 mV, with the clock running, and takes the effective switched capacitance from the difference of the two average currents, so that charge injection cancels. At tt it gave 205.8 fF for Cr and 28.9 fF for a Q half at Q code 1, against 25.7 fF for one eighth of that Cr. The Q of the filter follows from these two alone (2 x 28.9 / 205.8 gives Q = 3.56, and the filter bench gave 3.60). Each active element of the Q half adds 1.0 to 1.6 fF, the junctions and gate overlap of the four clocked gates on its two switched plates, which move charge with the plates. The same share on Cr is under 3 %.
+
+One set of clocked gates shared by the bits, with static low-threshold selectors between the bits and the shared plates, was tried in a scratch copy of the Q half. Each selected bit then put a whole selector, two low-threshold gates, on a switched plate, and the excess rose to 2.3 fF a bit, so that structure was not taken. The fixed part is now five unit cells in series in place of four, which takes back the parasitic share of two active elements at Q code 1. The elements bench then gives a Q-half error of +2.5 % at Q code 1, -7.0 % at Q code 0 (Q = 8) and +3.8 % at worst among the other codes, and the filter bench at tt gave Q = 3.94 (1.5 % low). The fixed part is to be checked again once the extracted bank puts its strays on a, b and c.
+
+## Drawn f0 bank
+
+The bank is drawn by scripts/f0bank_layout.tcl as 17 columns of unit cells, each active column one f0unit between two end dummies, with bit 0 in the centre column and every bit's centroid on the array's centre. With the first drawing, of 40 cells and a remainder cell a column, the extracted bank was 2.156 pF at code 1 against 2.037 pF on the schematic. Magic counts about 2.9 fF a cell between the m4 over each top plate and the m3 bottom plate. That term is the same in every cell, so the bank's own ratio error stayed at 0.023 %, but the filter bench at tt gave f0 = 1862.1 Hz, 6.6 % low, since Cr is not drawn and carries no such term. Whether the term is physical, with the MIM top plate lying between the two metals, is not settled here. The bank is signed off on this extraction, so f0unit is now 38 unit cells with no remainder cell, sized against the simulated Cr (elements bench) and this extraction. If the term is not physical, silicon f0 would sit about 5.5 % high, and Cr drawn from the same cell would carry the same term and cancel it.
+
+The extracted bank puts about 46 fF of top-plate stray on its common top net at code 1 (14 fF of it switch junctions), rising to about 175 fF at code 15. In bandpass that lands on b from bank 1 and on a from bank 2. With 38 cells the filter bench at tt gave f0 within 0.05 % but Q 5.9 % high, since b then carried about 18 fF more than c (strays bench). A dummy of that wire, now 22 fF, joins c in every topology but lowpass, where bank 2's own top plate is on c.
+
+In lowpass the stray on b raises f0 with nothing to cancel it. With the extracted bank and no trim, lowpass f0 in the topologies bench sat about 4.5 % above bandpass. Four unit cells now join bank 1 from b to vA in lowpass alone, through a low-threshold selector that shorts them on vA in the other topologies. Lowpass f0 then moved to within 0.6 % at tt.
+
+With the extracted bank's stray on b the five-cell fixed part of the Q half was kept, because the dummy on c balances b and c again. The filter bench then gave f0 errors of 0.02, 0.89 and 0.67 % and Q errors of 0.5, 1.1 and 1.8 % at tt, ss_cold and ff_hot, and the topologies bench at tt 0.56 % in f0 and 3.6 % in Q at worst.
+
+## Open design issues
 
 In `make crossings` at ff, 1.98 V and 0 C the filter rang for about 1.1 ms after release, and then the sequencer dropped run with no edge on start or rst_n, so the filter went back to reset and gave no f0 or Q. The clock edges that the sequencer counts get no forced time points, so a flop flipped by the solver, as in the scan register, is one possible cause. It has not been told apart from a fault of the logic.
 
-With the lvt static switches, lowpass f0 in the topologies bench rose from +3.11 % to +3.28 % at tt. The stray on b raises lowpass f0 by Cb/2C with nothing to cancel it, and the trim against it is to be sized with the extracted bank.
+The notch bench at tt, with the extracted bank, finds the deepest point 30.4 dB down at 2132 Hz, 6.9 % above f0, and only 6 dB of attenuation at f0 itself. In this element assignment the stray capacitance on node a moves the zero away from f0, and the strays bench finds 89 fF there at code 1 against the 15 fF that the budget allows, about half of it bank 2's drawn top plate. A small bilinear conductance from c to vcm in notch, which would put the pole pair back on the zero, is not built.
 
-The notch is only about 12 dB deep at f0 at tt. In this element assignment the stray capacitance on node a moves the zero away from f0, and about 50 fF was found there against the 15 fF that the budget allows.
+The strays bench first held vcm with the other nodes, which dropped about 10 fF that a and b couple to nets at vcm on the drawn bank, and read Cb - Cc as 18 fF. With vcm held still it read 5.5 fF with a 17 fF dummy on c, and the dummy was raised to 22 fF.
 
 ## OTA loop bench
 
