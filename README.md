@@ -26,13 +26,13 @@ nikgic is a programmable switched-capacitor biquad for a wearable chip that reco
 
 ## Results
 
-Figures from `signoff sim signoff/nikgic.toml BENCH` on 2026-12-23, with both f0 banks simulated from the drawn bank as Magic extracts it (capacitance only) and every other block from its schematic (junction areas and estimated wire loads), and with the synthesised logic as kit transistors. The kit's standard-cell netlists carry no junction areas, so the logic is simulated without them. The filter row is the whole circuit at f0 code 1, bandpass, Q code 1, with a 0.1 V step released by the sequencer and recorded on the test bus.
+Figures from the CI run named below (`signoff run` on signoff/nikgic.toml and signoff/f0bank.toml in `.ci/run`, 2026-12-23), with both f0 banks simulated from the drawn bank as Magic extracts it (capacitance only) and every other block from its schematic (junction areas and estimated wire loads), and with the synthesised logic as kit transistors. The kit's standard-cell netlists carry no junction areas, so the logic is simulated without them. The filter row is the whole circuit at f0 code 1, bandpass, Q code 1, with a 0.1 V step released by the sequencer and recorded on the test bus.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | f0 error, code 1, bandpass, Q = 4 | 2 % at tt, 3 % at corners | 0.02 % | 0.89 % | 0.67 % | met, extracted bank |
 | Q error at Q = 4 | 15 % | 0.5 % | 1.1 % | 1.8 % | met, extracted bank |
-| OTA phase margin, 40 cases a corner | 55 deg | 67.5 deg | 68.6 deg | 63.0 deg | met, extracted bank |
+| OTA phase margin, 40 cases a corner | 55 deg | 67.5 deg | 68.4 deg | 63.0 deg | met, extracted bank |
 | vcm follower margin, 20 cases a corner | 55 deg | 88.5 deg | 88.7 deg | 88.3 deg | met, extracted bank |
 | bias error 300 us into a 100 us ramp | 5 % | 0.0004 % | 0.0001 % | 0.0002 % | met |
 | total power, clock running | 20 uW at tt | 9.59 uW | 7.19 uW | 14.4 uW | met |
@@ -51,7 +51,7 @@ Figures from `signoff sim signoff/nikgic.toml BENCH` on 2026-12-23, with both f0
 
 The filter bench also reads the loaded scan word back through scan_out at every corner and fails on any wrong bit. The power at ss_cold and ff_hot is for reference only, since the limit holds at tt. The mismatch row runs at tt, where signoff seeds its samples. The bank row comes from signoff/f0bank.toml, which also passes the kit's DRC in KLayout and Magic's full rules, LVS and extraction of the drawn bank. The f0unit cell count is sized on Magic's extraction, which gives each unit cell about 2.9 fF more than its MIM model (doc/design_notes.md, Drawn f0 bank).
 
-Each block's shortest bench was also run at eight crossings of process, supply, temperature and passives by `make crossings`, and the filter bench at half its solver step by `make filter-step`, before the bank was drawn. Their results are in doc/crossings.md. The filter missed at one crossing (ff, 1.98 V, 0 C), where the sequencer dropped run during the record.
+Each block's shortest bench was also run at eight crossings of process, supply, temperature and passives with the drawn bank, and every figure met its row (f0 error 1.15 %, Q error 5.5 % and OTA margin 62.0 deg at worst). The results are in doc/crossings.md, with an earlier miss at one crossing on the schematic whose cause is not found.
 
 Rows not met and parts not built yet are listed, each with its figure or reason, in signoff/pending.
 
@@ -64,7 +64,7 @@ make filter    # installs the Python packages, synthesises the logic, draws the 
 make test      # installs the Python packages, synthesises the logic and runs the unit tests
 ```
 
-The project needs `signoff`, the sign-off command installed on the machine, together with ngspice, Yosys (with read_slang built in), Magic for the bank's drawing, KLayout for its picture, and the SKY130 kit. Only its last line SIGNOFF PASS is signed off. `.ci/run` installs the packages, builds from source, runs `make test`, draws the bank, runs `signoff run` on every configuration in signoff/ side by side, and prints signoff/pending. The last CI run, on a fresh clone beside ../shared with an empty HOME on an 8-core machine, took 8 min 44 s and ended SIGNOFF OPEN. The filter bench takes about 6 minutes a corner, and the three corners run side by side.
+The project needs `signoff`, the sign-off command installed on the machine, together with ngspice, Yosys (with read_slang built in), Magic for the bank's drawing, KLayout for its picture, and the SKY130 kit. Only its last line SIGNOFF PASS is signed off. `.ci/run` installs the packages, builds from source, runs `make test`, draws the bank, runs `signoff run` on every configuration in signoff/ side by side, and prints signoff/pending. The last CI run, of commit 9aaefb1 on 2026-12-23 in a fresh clone beside ../shared with an empty HOME on an 8-core machine, took 11 min 34 s (694 s) with exit code 0. It ended SIGNOFF PASS for the bank and SIGNOFF OPEN for the filter, with every failing item on the pending list, and both planted faults caught. The filter bench takes 6 to 10 minutes a corner, ss_cold the longest, and the three corners and the two configurations run side by side, so the filter at ss_cold is the critical path.
 
 ## Ports
 
