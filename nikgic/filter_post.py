@@ -10,6 +10,8 @@ CLOCK_HZ = 32e3
 F0_DESIGN_HZ = 1993.6
 Q_DESIGN = 4.0
 
+VECTORS = ("testbus", "vb", "vcm", "run")
+
 
 def columns(path):
     """wrdata writes a time and a value column for each vector."""
@@ -63,8 +65,8 @@ def half_rate_mv(time, value, origin, end, window=32):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    time, values = columns(folder / "record.dat")
-    testbus, vb, vcm, run = values.T
+    time, record = read_record(folder / "record.dat", VECTORS)
+    testbus, vb, vcm, run = (record[name] for name in VECTORS)
     release = release_time(time, run, vdd)
     # printed before the extraction, so that a record it refuses still shows them
     print(f"vcm_release_error_mv = {1e3 * (np.interp(release, time, vcm) - vdd / 2):.4g}", flush=True)
