@@ -72,6 +72,10 @@ In lowpass the stray on b raises f0 with nothing to cancel it. With the extracte
 
 With the extracted bank's stray on b the five-cell fixed part of the Q half was kept, because the dummy on c balances b and c again. The filter bench then gave f0 errors of 0.02, 0.89 and 0.67 % and Q errors of 0.5, 1.1 and 1.8 % at tt, ss_cold and ff_hot, and the topologies bench at tt 0.56 % in f0 and 3.6 % in Q at worst.
 
+## Mismatch bench
+
+With the drawn bank in the filter the mismatch bench refused every sample, because it counted each column's two end dummies as cells of that column's bit (40 a column against 38). A dummy has both plates on one net and holds no charge, so the bench now leaves out every cell whose plates share a net, and still refuses a bank whose bits do not hold 38, 76, 152 and 304 cells.
+
 ## Open design issues
 
 In `make crossings` at ff, 1.98 V and 0 C the filter rang for about 1.1 ms after release, and then the sequencer dropped run with no edge on start or rst_n, so the filter went back to reset and gave no f0 or Q. The clock edges that the sequencer counts get no forced time points, so a flop flipped by the solver, as in the scan register, is one possible cause. It has not been told apart from a fault of the logic.
