@@ -64,7 +64,7 @@ make filter    # installs the Python packages, synthesises the logic, draws the 
 make test      # installs the Python packages, synthesises the logic and runs the unit tests
 ```
 
-The project needs `signoff`, the sign-off command installed on the machine, together with ngspice, Yosys (with read_slang built in), Magic for the bank's drawing, KLayout for its picture, and the SKY130 kit. Only its last line SIGNOFF PASS is signed off. `.ci/run` installs the packages, builds from source, runs `make test`, draws the bank, runs `signoff run` on every configuration in signoff/ side by side, and prints signoff/pending. The last CI run, of commit 9aaefb1 on 2026-12-23 in a fresh clone beside ../shared with an empty HOME on an 8-core machine, took 11 min 34 s (694 s) with exit code 0. It ended SIGNOFF PASS for the bank and SIGNOFF OPEN for the filter, with every failing item on the pending list, and both planted faults caught. The filter bench takes 6 to 10 minutes a corner, ss_cold the longest, and the three corners and the two configurations run side by side, so the filter at ss_cold is the critical path.
+The project needs `signoff`, the sign-off command installed on the machine, together with ngspice, Yosys (with read_slang built in), Magic for the bank's drawing, KLayout for its picture, and the SKY130 kit. Only its last line SIGNOFF PASS is signed off. `.ci/run` installs the packages, builds from source, runs `make test`, draws the bank, runs `signoff run` on every configuration in signoff/ side by side, and prints signoff/pending. The last CI run, of commit 33d2f80 on 2026-12-23 in a fresh clone beside ../shared with an empty HOME on an 8-core machine, took 10 min 4 s (604 s) with exit code 0, and gave the same figures as the run of commit 9aaefb1 (11 min 34 s). It ended SIGNOFF PASS for the bank and SIGNOFF OPEN for the filter, with every failing item on the pending list, and both planted faults caught. The filter bench takes 6 to 10 minutes a corner, ss_cold the longest, and the three corners and the two configurations run side by side, so the filter at ss_cold is the critical path.
 
 ## Ports
 
