@@ -1,7 +1,7 @@
 bias start-up
 * supply ramp of 100 us, the bias loaded as in the chip
 vdd vdd 0 pwl(0 0 100u {vdd})
-xbias ibias_a ibias_b ibias_vcm monitor vdd 0 bias
+xbias ibias_a ibias_b ibias_vcm monitor isense vdd 0 bias
 vsense ibias_a ibias_a_pin dc 0
 xota_a vcm vcm out_a ibias_a_pin vdd 0 ota
 xota_b vcm vcm out_b ibias_b vdd 0 ota

@@ -48,10 +48,10 @@ cscanout scan_out 0 2p
 
 * Across a clock edge the solver took steps of 1 to 3 ns, in which flops of the scan register passed a bit
 * through two stages, or changed state with their clock steady, and which bits went wrong moved with the
-* step. These sources force a time point every 50 ps from 3 to 6 ns after each scan_clk rise and each
-* scan_load edge, where the buffered edge reaches the flops.
+* step. These sources force a time point every 50 ps from 3 to 11 ns after each scan_clk rise and each
+* scan_load edge, where the buffered edges and the load clock reach the flops (7.5 to 7.7 ns at tt).
 .subckt points gnd t=0
-vpoints p gnd pulse(0 1 {t+3n} 50p 50p 50p 200p 15)
+vpoints p gnd pulse(0 1 {t+3n} 50p 50p 50p 200p 40)
 .ends points
 xpoints11 0 points t=11u
 xpoints13 0 points t=13u

@@ -12,7 +12,7 @@ nikgic notch depth, code 1, q code 1
 
 * The synthesised logic is left out, as in the topologies bench. DC sources give the notch levels.
 vsupply vdd 0 {vdd}
-xbias ibias_a ibias_b ibias_vcm monitor vdd 0 bias
+xbias ibias_a ibias_b ibias_vcm monitor isense vdd 0 bias
 xvcm vcm ibias_vcm vdd 0 vcm
 xclkbuffer clk clock vdd 0 inputbuffer
 xclock clock p1 p1b p2 p2b vdd 0 clockgen

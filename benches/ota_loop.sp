@@ -3,7 +3,7 @@ ota loop gain in the filter, each clock phase frozen
 .csparam vdd={vdd}
 
 vsupply vdd 0 {vdd}
-xbias ibias_a ibias_b ibias_vcm monitor vdd 0 bias
+xbias ibias_a ibias_b ibias_vcm monitor isense vdd 0 bias
 xvcm vcm ibias_vcm vdd 0 vcm
 xcore vin vcm a b c va vb vout run reset lowpass highpass bandpass notch_bandpass notch_highpass notch_lowpass cn f0_0 f0_1 f0_2 f0_3 q_0 q_1 q_2 p1 p1b p2 p2b vdd 0 gic
 xota_a a b outa ibias_a vdd 0 ota

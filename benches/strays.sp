@@ -15,7 +15,7 @@ stray capacitance on nodes a, b and c, bandpass, q code 1, f0 codes 1 and 15
 * and clock lines, coupling to nets at vcm, the selected bank plates to substrate, and wire.
 
 vsupply vdd 0 {vdd}
-xbias ibias_a ibias_b ibias_vcm monitor vdd 0 bias
+xbias ibias_a ibias_b ibias_vcm monitor isense vdd 0 bias
 xcore vin vcm a b c va vb vout run reset lowpass highpass bandpass notch_bandpass notch_highpass notch_lowpass cn f0_0 f0_1 f0_2 f0_3 q_0 q_1 q_2 p1 p1b p2 p2b vdd 0 gic
 xota_a a b va ibias_a vdd 0 ota
 xota_b b c vb ibias_b vdd 0 ota

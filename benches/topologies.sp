@@ -8,7 +8,7 @@ nikgic step response, code 1, lowpass highpass notch at q code 1 and bandpass at
 * The synthesised logic is left out because it makes a run six times slower.
 * The filter bench runs it. DC sources give the decoder's levels here.
 vsupply vdd 0 {vdd}
-xbias ibias_a ibias_b ibias_vcm monitor vdd 0 bias
+xbias ibias_a ibias_b ibias_vcm monitor isense vdd 0 bias
 xvcm vcm ibias_vcm vdd 0 vcm
 xclkbuffer clk clock vdd 0 inputbuffer
 xclock clock p1 p1b p2 p2b vdd 0 clockgen

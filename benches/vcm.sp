@@ -2,7 +2,7 @@ vcm buffer
 * bias from the bias block, its two ota outputs into diodes
 vdd vdd 0 dc {vdd}
 vsupply vdd vdd_vcm dc 0
-xbias ibias_a ibias_b ibias_vcm monitor vdd 0 bias
+xbias ibias_a ibias_b ibias_vcm monitor isense vdd 0 bias
 xdiode_a ibias_a ibias_a 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdiode_b ibias_b ibias_b 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vbranch ibias_vcm ibias_pin dc 0

@@ -1,4 +1,4 @@
-.subckt bias ibias_a ibias_b ibias_vcm monitor vdd vss
+.subckt bias ibias_a ibias_b ibias_vcm monitor isense vdd vss
 * beta multiplier, 100 nA a branch at tt
 * weak inversion sets I = n UT ln(8) / R, near 67 mV across the resistor
 xnunit nleft ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, weak inversion, long for matching
@@ -45,6 +45,10 @@ xcascodevcm ibias_vcm pgate mirror_vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 a
 xmirrormonitor mirror_monitor pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcascodemonitor monitor pgate mirror_monitor vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmonitordiode monitor monitor vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 0.53 V at 100 nA
+* rail detector, two units of 4/20 in series give about 10 nA. A narrow device does not
+* scale, 0.42/20 gave 15 nA against the 2 nA of its ratio.
+xmirrorsense1 mirror_sense pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit width, 20 um is the longest model
+xmirrorsense2 isense pgate mirror_sense vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cwirepgate pgate vss 5f $ wire
 cwirengate ngate vss 5f $ wire
 cwirestart start vss 2f $ wire

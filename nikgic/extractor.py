@@ -4,17 +4,19 @@ import sys
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.optimize import least_squares
 
 RESPONSES = ("bandpass", "lowpass", "highpass", "notch")
 RINGING_Q = 2.0
 MINIMUM_PERIODS = 4.0
 FIT_PERIODS = 2.0
 HOLD_FRACTION = 0.9
-LOBE_FLOOR = 0.05
-SMOOTHING = 1 / 16
-MINIMUM_LOBES = 3
-SPACING_TOLERANCE = 0.25
 FIT_RESIDUAL_LIMIT = 0.05
+FREQUENCY_SEARCH = (0.6, 1.6)
+Q_SEARCH = (0.3, 3.0)
+TAIL_PERIODS = 20.0
+LOBE_FLOOR = 0.05
+MINIMUM_LOBES = 3
 
 
 class ExtractionError(Exception):
@@ -27,6 +29,9 @@ class Extraction:
     q: float
     method: str
     settled: float
+    # one standard deviation from the fit, for white noise on the held values
+    f0_uncertainty_hz: float = math.nan
+    q_uncertainty: float = math.nan
 
 
 def read_wrdata(path, column=1):
@@ -137,8 +142,10 @@ def extract(
     """Return f0 and Q of a step response recorded from step_time on.
 
     The record is resampled late in each half clock period unless resample is false.
-    Above a nominal Q of 2 the crossings and decay of the ringing are timed, and
-    otherwise a step response of the given kind is fitted over the first two periods.
+    Above a nominal Q of 2 a damped sine on a drifting level, each term in both phases of
+    the clock period, is fitted to the whole record, with a settling tail where the
+    information criterion favours one; otherwise a step response of the given kind is
+    fitted over the first two periods. Both give the fit's own uncertainty of f0 and Q.
     Every failure raises ExtractionError.
     """
     if not f0_nominal > 0 or not q_nominal > 0 or not clock_hz > 0:
@@ -166,124 +173,112 @@ def extract(
         raise ExtractionError("no step response: the record is flat after the step")
 
     if q_nominal > RINGING_Q:
-        f0, q, settled = time_ringing(samples, levels, f0_nominal, smooth=resample)
-        return Extraction(float(f0), float(q), "ringing", settled)
-    f0, q, settled = fit_step(samples - step_time, levels, f0_nominal, q_nominal, response)
-    return Extraction(float(f0), float(q), "fit", settled)
+        # the two phases of a clock period hold different mixes of the same modes
+        alternating = 1.0 - 2.0 * (np.floor((samples - phase_origin) * 2 * clock_hz + 1e-9) % 2)
+        found = fit_ringing(samples - step_time, levels, alternating, f0_nominal, q_nominal, 0.5 / clock_hz)
+        return Extraction(*found[:2], "ringing", *found[2:])
+    found = fit_step(samples - step_time, levels, f0_nominal, q_nominal, response)
+    return Extraction(*found[:2], "fit", *found[2:])
 
 
-def time_ringing(time, value, f0_nominal, smooth=True):
-    # a boxcar is linear and time-invariant, so it keeps the damped frequency and the decay
-    if smooth:
-        time, value = boxcar(time, value, SMOOTHING / f0_nominal)
+def ringing_basis(elapsed, alternating, damped, sigma, tail=None):
+    envelope = np.exp(-sigma * elapsed)
+    phase = damped * elapsed
+    steady = [np.ones_like(elapsed), elapsed / elapsed[-1]]
+    if tail is not None:
+        steady.append(np.exp(-elapsed / tail))
+    columns = [*steady, envelope * np.cos(phase), envelope * np.sin(phase)]
+    return np.column_stack(columns + [alternating * column for column in columns]), len(steady)
 
-    last = value[time >= time[-1] - 1 / f0_nominal]
-    level = 0.5 * float(last.max() + last.min())
-    for _ in range(30):
-        damped, sigma, span = ringing_rates(time, value - level)
-        inside = (time >= span[0]) & (time <= span[1])
-        update = settled_level(time[inside], value[inside], damped, sigma)
-        moved = abs(update - level)
-        level = update
-        if moved <= 1e-9 * np.ptp(value[inside]):
-            break
-    damped, sigma, span = ringing_rates(time, value - level)
 
-    inside = (time >= span[0]) & (time <= span[1])
-    basis = damped_basis(time[inside], damped, sigma)
-    coefficients = np.linalg.lstsq(basis, value[inside], rcond=None)[0]
-    error = math.sqrt(float(np.mean((value[inside] - basis @ coefficients) ** 2)))
-    amplitude = math.hypot(coefficients[1], coefficients[2])
-    if error > FIT_RESIDUAL_LIMIT * amplitude:
+def project(basis, value):
+    """Linear coefficients by least squares, so that only the rates are searched."""
+    coefficients = np.linalg.lstsq(basis, value, rcond=None)[0]
+    return value - basis @ coefficients, coefficients
+
+
+def fit_ringing(elapsed, value, alternating, f0_nominal, q_nominal, hold):
+    omega = 2 * math.pi * f0_nominal
+    count = elapsed.size
+
+    # damped frequency and decay rate over nominal omega, then log of omega times the tail time
+    def model(parameters):
+        tail = math.exp(parameters[2]) / omega if len(parameters) > 2 else None
+        return ringing_basis(elapsed, alternating, omega * parameters[0], omega * parameters[1], tail)
+
+    def residual(parameters):
+        return project(model(parameters)[0], value)[0]
+
+    def cost(parameters):
+        return float(np.sum(residual(parameters) ** 2))
+
+    grid = [
+        (ratio * math.sqrt(1 - 1 / (4 * q * q)), ratio / (2 * q))
+        for ratio in np.geomspace(*FREQUENCY_SEARCH, 25)
+        for q in q_nominal * np.geomspace(*Q_SEARCH, 9)
+    ]
+    lower, upper = [0.3, -1.0], [3.0, 3.0]
+    plain = least_squares(residual, min(grid, key=cost), bounds=(lower, upper), x_scale="jac")
+
+    # from the switched network's own real modes, a hold or so, to a slow settling tail
+    shortest, longest = math.log(omega * hold), math.log(2 * math.pi * TAIL_PERIODS)
+    start = min(([*plain.x, tail] for tail in np.linspace(shortest, longest, 16)), key=cost)
+    tailed = least_squares(residual, start, bounds=(lower + [shortest], upper + [longest]), x_scale="jac")
+
+    # the tail, a rate and two coefficients more, is kept where it lowers the information criterion
+    chosen = tailed if information(tailed.cost, count, 3) < information(plain.cost, count, 0) else plain
+
+    parameters = chosen.x
+    ratio, decay = parameters[:2]
+    basis, steady = model(parameters)
+    remainder, coefficients = project(basis, value)
+    amplitude = math.hypot(*coefficients[steady : steady + 2])
+    error = math.sqrt(float(np.mean(remainder**2)))
+    if not error <= FIT_RESIDUAL_LIMIT * amplitude:
         raise ExtractionError(
             f"no ringing: the record departs from a damped sine by {error / amplitude:.1%} of its amplitude"
         )
-
-    omega = math.hypot(damped, sigma)
-    return omega / (2 * math.pi), omega / (2 * sigma), float(coefficients[0])
-
-
-def boxcar(time, value, width):
-    integral = np.concatenate([[0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)])
-    inside = (time - width / 2 >= time[0]) & (time + width / 2 <= time[-1])
-    centre = time[inside]
-    upper = np.interp(centre + width / 2, time, integral)
-    lower = np.interp(centre - width / 2, time, integral)
-    return centre, (upper - lower) / width
-
-
-def ringing_rates(time, ringing):
-    positive = ringing > 0
-    edges = np.flatnonzero(positive[1:] != positive[:-1])
-    crossings = np.array([crossing_time(time, ringing, index) for index in edges])
-    areas = np.array(
-        [
-            lobe_area(time, ringing, crossings[lobe], crossings[lobe + 1], edges[lobe] + 1, edges[lobe + 1] + 1)
-            for lobe in range(edges.size - 1)
-        ]
-    )
-
-    # the lobe ahead of the first crossing is cut by the step and is left out
-    largest = areas[:MINIMUM_LOBES].max(initial=0.0)
-    lobes = 0
-    while lobes < areas.size and areas[lobes] >= LOBE_FLOOR * largest:
-        lobes += 1
+    radius = math.hypot(ratio, decay)
+    f0 = f0_nominal * radius
+    if not FREQUENCY_SEARCH[0] <= radius <= FREQUENCY_SEARCH[1]:
+        raise ExtractionError(
+            f"no ringing near f0: the best damped sine rings at {f0:.4g} Hz, outside {FREQUENCY_SEARCH[0]:g} "
+            f"to {FREQUENCY_SEARCH[1]:g} times the nominal {f0_nominal:.4g} Hz"
+        )
+    if decay <= 0:
+        raise ExtractionError("ringing does not decay, so the filter is unstable or undamped")
+    q = radius / (2 * decay)
+    # whole lobes down to the floor, each smaller than the last by exp(-pi sigma / damped)
+    lobes = 1 + math.log(1 / LOBE_FLOOR) * ratio / (math.pi * decay)
     if lobes < MINIMUM_LOBES:
         raise ExtractionError(
-            f"no ringing: {lobes} lobes about the settled level were found, and {MINIMUM_LOBES} are needed"
+            f"no ringing: the best damped sine (Q {q:.3g}) rings for {lobes:.1f} lobes "
+            f"above {LOBE_FLOOR:.0%} of the first, and {MINIMUM_LOBES} are needed"
         )
-    crossings = crossings[: lobes + 1]
-    areas = areas[:lobes]
 
-    # crossings between large lobes are timed best
-    count = np.arange(lobes + 1)
-    weight = np.concatenate([areas[:1], np.sqrt(areas[:-1] * areas[1:]), areas[-1:]])
-    slope, intercept = np.polyfit(count, crossings, 1, w=weight)
-    if np.max(np.abs(crossings - (intercept + slope * count))) > SPACING_TOLERANCE * slope:
-        raise ExtractionError("no ringing: crossings of the settled level are not evenly spaced")
-    damped = math.pi / slope
+    # the settled level is the part that does not ring, at the end of the record
+    settled = float(basis[-1, :steady] @ coefficients[:steady])
 
-    # lobe areas fall by exp(-sigma pi / wd) from each lobe to the next
-    decay = np.polyfit(count[:-1], np.log(areas), 1, w=areas)[0]
-    if decay >= 0:
-        raise ExtractionError("ringing does not decay, so the filter is unstable or undamped")
-    return damped, -decay * damped / math.pi, (crossings[0], crossings[-1])
+    gradient = np.zeros((2, parameters.size))
+    gradient[0, :2] = f0_nominal * np.array([ratio, decay]) / radius
+    gradient[1, :2] = [ratio / (2 * radius * decay), 1 / (2 * radius) - radius / (2 * decay**2)]
+    covariance = gradient @ parameter_covariance(chosen.jac, remainder, coefficients.size) @ gradient.T
+    f0_uncertainty, q_uncertainty = np.sqrt(np.diag(covariance))
+    return float(f0), float(q), settled, float(f0_uncertainty), float(q_uncertainty)
 
 
-def crossing_time(time, ringing, index):
-    low = max(index - 1, 0)
-    high = min(index + 3, time.size)
-    left, right = time[index], time[index + 1]
-    linear = left - ringing[index] * (right - left) / (ringing[index + 1] - ringing[index])
-    if high - low < 4:
-        return linear
-
-    span = right - left
-    local = (time[low:high] - left) / span
-    roots = np.roots(np.polyfit(local, ringing[low:high], 3))
-    roots = roots[(np.abs(roots.imag) < 1e-9) & (roots.real >= 0) & (roots.real <= 1)].real
-    if roots.size == 0:
-        return linear
-    nearest = roots[np.argmin(np.abs(left + roots * span - linear))]
-    return left + nearest * span
+def information(cost, count, parameters):
+    """Bayesian information criterion, less terms common to both fits."""
+    return count * math.log(max(cost, np.finfo(float).tiny)) + parameters * math.log(count)
 
 
-def lobe_area(time, ringing, start_time, stop_time, start, stop):
-    edge_time = np.concatenate([[start_time], time[start:stop], [stop_time]])
-    edge_value = np.concatenate([[0.0], np.abs(ringing[start:stop]), [0.0]])
-    return float(np.sum(np.diff(edge_time) * (edge_value[1:] + edge_value[:-1])) / 2)
-
-
-def settled_level(time, value, damped, sigma):
-    basis = damped_basis(time, damped, sigma)
-    return float(np.linalg.lstsq(basis, value, rcond=None)[0][0])
-
-
-def damped_basis(time, damped, sigma):
-    origin = time[0]
-    envelope = np.exp(-sigma * (time - origin))
-    phase = damped * (time - origin)
-    return np.column_stack([np.ones_like(time), envelope * np.cos(phase), envelope * np.sin(phase)])
+def parameter_covariance(jacobian, remainder, linear):
+    """Gauss-Newton covariance of the searched parameters, with the linear ones projected out."""
+    freedom = remainder.size - linear - jacobian.shape[1]
+    if freedom <= 0:
+        return np.full((jacobian.shape[1],) * 2, math.nan)
+    variance = float(remainder @ remainder) / freedom
+    return variance * np.linalg.pinv(jacobian.T @ jacobian)
 
 
 def step_shape(response, time, f0, q):
@@ -311,30 +306,31 @@ def fit_step(time, value, f0_nominal, q_nominal, response):
         raise ExtractionError(f"only {time.size} samples in the first {FIT_PERIODS:g} periods after the step")
     radian = 1 / (2 * math.pi * f0_nominal)
 
+    # parameters are log f0 over nominal, log Q and delay in radians of nominal f0
     def model(parameters):
         f0 = f0_nominal * math.exp(parameters[0])
         q = math.exp(parameters[1])
-        basis = np.column_stack([np.ones_like(time), step_shape(response, time - parameters[2] * radian, f0, q)])
-        coefficients = np.linalg.lstsq(basis, value, rcond=None)[0]
-        return basis @ coefficients, coefficients
+        return np.column_stack([np.ones_like(time), step_shape(response, time - parameters[2] * radian, f0, q)])
 
     def residual(parameters):
-        if abs(parameters[0]) > 2 or abs(parameters[1]) > 5:
-            return np.full(value.shape, np.inf)
-        return value - model(parameters)[0]
+        return project(model(parameters), value)[0]
 
-    # coarse grid then Levenberg-Marquardt on log f0, log Q and delay
+    def cost(parameters):
+        return float(np.sum(residual(parameters) ** 2))
+
     grid = [
-        np.array([math.log(ratio), math.log(q_nominal * spread), 0.0])
-        for ratio in np.geomspace(0.6, 1.6, 25)
-        for spread in np.geomspace(0.3, 3.0, 21)
+        (math.log(ratio), math.log(q_nominal * spread), 0.0)
+        for ratio in np.geomspace(*FREQUENCY_SEARCH, 25)
+        for spread in np.geomspace(*Q_SEARCH, 21)
     ]
-    parameters = min(grid, key=lambda guess: float(np.sum(residual(guess) ** 2)))
-    parameters = levenberg_marquardt(residual, parameters)
+    found = least_squares(residual, min(grid, key=cost), bounds=([-2, -5, -np.inf], [2, 5, np.inf]), x_scale="jac")
+    parameters = found.x
 
-    fitted, coefficients = model(parameters)
+    basis = model(parameters)
+    remainder, coefficients = project(basis, value)
+    fitted = value - remainder
     swing = np.ptp(fitted)
-    error = math.sqrt(float(np.mean((value - fitted) ** 2)))
+    error = math.sqrt(float(np.mean(remainder**2)))
     if not swing > 0 or error > FIT_RESIDUAL_LIMIT * swing:
         raise ExtractionError(
             f"record does not follow a second-order {response} step response "
@@ -345,39 +341,14 @@ def fit_step(time, value, f0_nominal, q_nominal, response):
     q = math.exp(parameters[1])
     # the lowpass offset is the level before the step
     settled = coefficients[0] + coefficients[1] if response == "lowpass" else coefficients[0]
-    return f0, q, float(settled)
+    deviation = np.sqrt(np.diag(parameter_covariance(found.jac, remainder, coefficients.size)))
+    return float(f0), float(q), float(settled), float(f0 * deviation[0]), float(q * deviation[1])
 
 
 def levenberg_marquardt(residual, parameters, iterations=200):
-    damping = 1e-3
-    current = residual(parameters)
-    cost = float(current @ current)
-    for _ in range(iterations):
-        jacobian = np.empty((current.size, parameters.size))
-        for column in range(parameters.size):
-            delta = np.zeros(parameters.size)
-            delta[column] = 1e-6
-            jacobian[:, column] = (residual(parameters + delta) - residual(parameters - delta)) / 2e-6
-        gradient = jacobian.T @ current
-        curvature = jacobian.T @ jacobian
-        scale = np.diag(np.diag(curvature)) + 1e-12 * np.eye(parameters.size)
-
-        while True:
-            step = np.linalg.solve(curvature + damping * scale, -gradient)
-            trial = parameters + step
-            candidate = residual(trial)
-            trial_cost = float(candidate @ candidate)
-            if trial_cost < cost:
-                break
-            damping *= 4
-            if damping > 1e12:
-                return parameters
-        improvement = cost - trial_cost
-        parameters, current, cost = trial, candidate, trial_cost
-        damping = max(damping / 3, 1e-12)
-        if np.max(np.abs(step)) < 1e-10 or improvement <= 1e-15 * cost:
-            break
-    return parameters
+    """Parameters that minimise the sum of squares of residual, searched from parameters."""
+    parameters = np.asarray(parameters, dtype=float)
+    return least_squares(residual, parameters, method="lm", max_nfev=iterations * (parameters.size + 1)).x
 
 
 def main(argv=None):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from nikgic.model import ideal_f0
+from nikgic import model
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 BANK_BITS = (38, 76, 152, 304)
@@ -15,6 +15,11 @@ BILINEAR = {"y1": "xcore.xy1", "y4": "xcore.xy4", "g3": "xcore.xg3", "g4": "xcor
 BANKS = {"bank1": "xcore.xbank1", "bank2": "xcore.xbank2"}
 Q_HALVES = {"q1": "xcore.xq1", "q2": "xcore.xq2"}
 SWITCHED_AT_Q_CODE_1 = ("ftop", "top0")  # fixed part and bit 0, by their top plates
+CN = 20e-15
+VCM_DECOUPLING = 20e-12
+
+# the sample's capacitors in the charge-balance model, with ideal otas and buffer, so that the shift is theirs
+IDEAL = {"gain_va": 1e7, "gain_vb": 1e7, "settling": 0.0, "vcm_conductance": 1.0, "vcm_total": VCM_DECOUPLING}
 
 # bandpass, f0 code 1, q code 1, clock frozen in phase 1
 DECK = """mismatch sample
@@ -23,7 +28,7 @@ DECK = """mismatch sample
 .include {core}
 
 vsupply vdd 0 {{vdd}}
-xbias ibias_a ibias_b ibias_vcm monitor vdd 0 bias
+xbias ibias_a ibias_b ibias_vcm monitor isense vdd 0 bias
 xvcm vcm ibias_vcm vdd 0 vcm
 
 * followers at vcm, each output error its offset
@@ -238,6 +243,16 @@ def simulate(folder, label, header, netlist, core, cells):
     return values, offsets
 
 
+def modelled(found, offsets):
+    """f0 and Q of the charge-balance model in bandpass at f0 code 1 and q code 1 with these capacitors."""
+    values = dict(model.checked(found))
+    values.update({f"{name}_plates": 0.0 for name in BILINEAR}, trim=0.0, cn=CN, stray_a=0.0, stray_b=0.0,
+                  stray_c=0.0, vcm_capacitance=VCM_DECOUPLING)
+    dynamics = IDEAL | {"offset_va": -offsets["offset_a"], "offset_vb": -offsets["offset_b"],
+                        "vcm_error": offsets["vcm_error"]}
+    return model.poles(values, dynamics, "bandpass", model.design_f0(1))
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"])
@@ -262,11 +277,10 @@ def main():
         for path, _ in cells:
             table.write(f"{path},{nominal_values[path]:.10e},{sample_values[path]:.10e}\n")
 
-    # the offsets move only the levels of the ideal network, not its f0
-    nominal = ideal_f0(elements(cells, nominal_values, driven) | nominal_offsets)
-    sample = ideal_f0(elements(cells, sample_values, driven) | sample_offsets)
-    print(f"f0_shift_pct = {100 * (sample['f0_warped_hz'] / nominal['f0_warped_hz'] - 1):.6g}")
-    print(f"q_shift_pct = {100 * (sample['q'] / nominal['q'] - 1):.6g}")
+    nominal_f0, nominal_q = modelled(elements(cells, nominal_values, driven), nominal_offsets)
+    sample_f0, sample_q = modelled(elements(cells, sample_values, driven), sample_offsets)
+    print(f"f0_shift_pct = {100 * (sample_f0 / nominal_f0 - 1):.6g}")
+    print(f"q_shift_pct = {100 * (sample_q / nominal_q - 1):.6g}")
     print(f"ota_a_offset_mv = {1e3 * sample_offsets['offset_a']:.6g}")
     print(f"ota_b_offset_mv = {1e3 * sample_offsets['offset_b']:.6g}")
     print(f"vcm_error_mv = {1e3 * sample_offsets['vcm_error']:.6g}")

@@ -5,6 +5,10 @@ module controller (
     input  logic       scan_in,
     input  logic       scan_load,
     input  logic       start,
+    input  logic       va_high,
+    input  logic       va_low,
+    input  logic       vb_high,
+    input  logic       vb_low,
     output logic       scan_out,
     output logic       run,
     output logic       reset,
@@ -29,9 +33,11 @@ module controller (
 
   logic [12:0] word;
   logic        status;
+  logic        loaded;
+  logic        load_seen;
 
   scan_register #(.WIDTH(13), .RESET_WORD(RESET_WORD)) scan (
-      .rst_n, .scan_clk, .scan_in, .scan_load, .status, .scan_out, .word
+      .rst_n, .scan_clk, .scan_in, .scan_load, .status, .load_seen, .scan_out, .word, .loaded
   );
 
   decoder levels (
@@ -40,7 +46,7 @@ module controller (
   );
 
   sequencer #(.RESET_PERIODS(8)) steps (
-      .clk, .rst_n, .start, .reset, .run
+      .clk, .rst_n, .start, .loaded, .va_high, .va_low, .vb_high, .vb_low, .f0, .load_seen, .reset, .run
   );
 
 endmodule

@@ -5,6 +5,8 @@ import sys
 from pathlib import Path
 
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
+# a tie cell drives both levels, and hilomap connects only the one it needs
+TIE_OUTPUTS = {"sky130_fd_sc_hd__conb_1": {"HI", "LO"}}
 
 
 def kit_pins(spice_path):
@@ -56,15 +58,17 @@ def convert(json_path, source, spice_path, top, out_path):
         kind = cell["type"]
         if kind not in pins:
             raise SystemExit(f"{kind} is no cell of the kit's netlist")
+        instance = "x" + re.sub(r"\W", "_", name.lstrip("$\\"))
         nodes = []
         for pin in pins[kind]:
             if pin in SUPPLIES:
                 nodes.append(SUPPLIES[pin])
             elif pin in cell["connections"]:
                 nodes.append(net(cell["connections"][pin][0]))
+            elif pin in TIE_OUTPUTS.get(kind, ()):
+                nodes.append(f"{instance}_{pin.lower()}")
             else:
                 raise SystemExit(f"pin {pin} of {name} ({kind}) is not connected")
-        instance = "x" + re.sub(r"\W", "_", name.lstrip("$\\"))
         lines.append(f"{instance} {' '.join(nodes)} {kind}")
     lines.append(f".ends {top}")
     Path(out_path).write_text("\n".join(lines) + "\n")

@@ -32,6 +32,9 @@ CASES = {
     "highpass_q1": dict(response="highpass", q=1.0, step=0.2),
     "notch_q1": dict(response="notch", q=1.0, step=0.2),
     "bilinear_bandpass_q4": dict(response="bandpass", f0=2000.0, q=4.0, step=0.1, network="bilinear"),
+    "bilinear_bandpass_q4_phases": dict(
+        response="bandpass", f0=2000.0, q=4.0, step=0.1, network="bilinear", phase_step=0.01, phase_mix=0.2
+    ),
 }
 
 FLAWS = {
@@ -94,6 +97,13 @@ def record(
     length=LENGTH,
     reference=False,
     network="continuous",
+    drift=0.0,
+    tail=0.0,
+    tail_time=300e-6,
+    noise=0.0,
+    seed=0,
+    phase_step=0.0,
+    phase_mix=0.0,
 ):
     count = math.ceil((STEP + length - origin) / HOLD) + 1
     begin = origin + np.arange(count) * HOLD
@@ -105,7 +115,15 @@ def record(
     else:
         held = step_response(response, f0, q, step, middle - STEP)
     held[middle < STEP] = 0.0
+
+    # the second phase of each period holds another mix: part of the step, more of the response
+    second = (np.arange(count) % 2) * (middle >= STEP)
+    held += second * (phase_step + phase_mix * held)
     held += VCM + offset
+
+    # a drifting level and a settling tail from the step on the held output
+    held += drift * (middle - STEP)
+    held += np.where(middle >= STEP, tail * np.exp(-np.maximum(middle - STEP, 0.0) / tail_time), 0.0)
 
     # test bus pole on the held staircase
     decay = math.exp(-HOLD / BUS)
@@ -117,6 +135,9 @@ def record(
     time = START + sample * np.arange(round((STEP + length - START) / sample) + 1)
     index = np.floor((time - origin) / HOLD).astype(int)
     value = held[index] + (entry[index] - held[index]) * np.exp(-(time - begin[index]) / BUS)
+    if noise:
+        # tester noise on every digitised sample
+        value = value + noise * np.random.default_rng(seed).standard_normal(value.size)
     if reference:
         return [time, np.full(time.shape, VCM), time, value]
     return [time, value]

@@ -1,0 +1,191 @@
+nikgic highpass tone at f0 code 15, q code 1, no latch reset
+.include ../circuits/nikgic.spice
+.include ../circuits/gic.spice
+
+.param fs=32k
+.param tbit=2u
+.param timestep=0.5u
+.param tone=133
+.param record=20m
+.csparam timestep={timestep}
+.csparam record={record}
+.csparam period={1/fs}
+.csparam halfsupply={vdd/2}
+
+vdd vdd 0 {vdd}
+xdut vin vout testbus clk rst_n scan_clk scan_in scan_load start scan_out vdd 0 nikgic
+
+* 500 mVpp near f0, vA clips for tens of clock periods on each swing
+vsource source 0 sin({vdd/2} 0.25 {tone} 0 0 0)
+rsource source vin 1k
+cvin vin 0 2p
+
+* clock and control pins, 1 kohm drivers with real edges into 2 pF pads
+vclk clksource 0 pulse(0 {vdd} 0 5n 5n {0.5/fs-5n} {1/fs})
+rclk clksource clk 1k
+cclk clk 0 2p
+vrst rstsource 0 pwl(0 0 5u 0 5.01u {vdd})
+rrst rstsource rst_n 1k
+crst rst_n 0 2p
+vstart startsource 0 pwl(0 0 70u 0 70.01u {vdd} 140u {vdd} 140.01u 0)
+rstart startsource start 1k
+cstart start 0 2p
+
+* scan word 01011001111101, msb first: status slot, test mode 1, bus select 3 (vb), q code 1, f0 code 15, highpass.
+* Fourteen edges shift it in, scan_load copies it to the shadow register, the edge at 39 us captures the shadow
+* for read-back while scan_load is still high, and thirteen more edges shift it out on scan_out.
+vscanclk scanclksource 0 pulse(0 {vdd} {10u+tbit/2} 5n 5n {tbit/2-5n} {tbit} 28)
+rscanclk scanclksource scan_clk 1k
+cscanclk scan_clk 0 2p
+vscanin scaninsource 0 pwl(0 0 10u 0
++ 10.01u {vdd*0} 12u {vdd*0} 12.01u {vdd*1} 14u {vdd*1} 14.01u {vdd*0} 16u {vdd*0} 16.01u {vdd*1} 18u {vdd*1}
++ 18.01u {vdd*1} 20u {vdd*1} 20.01u {vdd*0} 22u {vdd*0} 22.01u {vdd*0} 24u {vdd*0} 24.01u {vdd*1} 26u {vdd*1}
++ 26.01u {vdd*1} 28u {vdd*1} 28.01u {vdd*1} 30u {vdd*1} 30.01u {vdd*1} 32u {vdd*1} 32.01u {vdd*1} 34u {vdd*1}
++ 34.01u {vdd*0} 36u {vdd*0} 36.01u {vdd*1} 38u {vdd*1})
+rscanin scaninsource scan_in 1k
+cscanin scan_in 0 2p
+vload loadsource 0 pwl(0 0 38.5u 0 38.51u {vdd} 39.5u {vdd} 39.51u 0)
+rload loadsource scan_load 1k
+cload scan_load 0 2p
+cscanout scan_out 0 2p
+
+* Across a clock edge the solver took steps of 1 to 3 ns, in which flops of the scan register passed a bit
+* through two stages, or changed state with their clock steady, and which bits went wrong moved with the
+* step. These sources force a time point every 50 ps from 3 to 11 ns after each scan_clk rise and each
+* scan_load edge, where the buffered edges and the load clock reach the flops (7.5 to 7.7 ns at tt).
+.subckt points gnd t=0
+vpoints p gnd pulse(0 1 {t+3n} 50p 50p 50p 200p 40)
+.ends points
+xpoints11 0 points t=11u
+xpoints13 0 points t=13u
+xpoints15 0 points t=15u
+xpoints17 0 points t=17u
+xpoints19 0 points t=19u
+xpoints21 0 points t=21u
+xpoints23 0 points t=23u
+xpoints25 0 points t=25u
+xpoints27 0 points t=27u
+xpoints29 0 points t=29u
+xpoints31 0 points t=31u
+xpoints33 0 points t=33u
+xpoints35 0 points t=35u
+xpoints37 0 points t=37u
+xpoints38 0 points t=38.5u
+xpoints39 0 points t=39u
+xpoints39load 0 points t=39.5u
+xpoints41 0 points t=41u
+xpoints43 0 points t=43u
+xpoints45 0 points t=45u
+xpoints47 0 points t=47u
+xpoints49 0 points t=49u
+xpoints51 0 points t=51u
+xpoints53 0 points t=53u
+xpoints55 0 points t=55u
+xpoints57 0 points t=57u
+xpoints59 0 points t=59u
+xpoints61 0 points t=61u
+xpoints63 0 points t=63u
+xpoints65 0 points t=65u
+
+* loads, output pin and tester pad
+cvout vout 0 2p
+ctestbus testbus 0 10p
+
+* klu makes the run twice as fast, and the shunt gives the series mim nodes of the q bank a dc path.
+* bypass is left off because it corrupted a shadow flop of the scan register in the filter bench.
+.options klu rshunt=1e12
+
+.save v(xdut.va) v(xdut.vb) v(xdut.run) v(scan_out) v(xdut.va_high) v(xdut.va_low) v(xdut.vb_high) v(xdut.vb_low)
+.control
+tran $&timestep $&record 0 $&timestep
+let failed = 0
+
+* read-back, one bit before each shift edge
+compose word values 0 1 0 1 1 0 0 1 1 1 1 1 0 1
+let scan_readback_errors = 0
+let bit = 0
+while bit lt 14
+  let sample = 40.5e-6 + 2e-6*bit
+  let readback = 1e99
+  meas tran readback find v(scan_out) at=$&sample
+  if readback = 1e99
+    echo measure scan_readback_errors failed
+    let failed = failed + 1
+  end
+  let high = readback gt halfsupply
+  if high ne word[bit]
+    let scan_readback_errors = scan_readback_errors + 1
+  end
+  let bit = bit + 1
+end
+print scan_readback_errors
+if scan_readback_errors gt 0
+  echo scan_out did not read back the word that was loaded
+  let failed = failed + 1
+end
+
+let first_rise = -1
+meas tran first_rise when v(xdut.run)=$&halfsupply rise=1
+if first_rise lt 0
+  echo the filter never ran
+  let failed = failed + 1
+end
+
+* resets after the release
+let tone_resets = 0
+let k = 1
+let searching = 1
+while searching gt 0
+  let fall = -1
+  meas tran fall when v(xdut.run)=$&halfsupply fall=$&k from=$&first_rise
+  if fall lt 0
+    let searching = 0
+  else
+    let tone_resets = tone_resets + 1
+    let k = k + 1
+  end
+  if k gt 20
+    let searching = 0
+  end
+end
+print tone_resets
+
+* longest spell of the latch condition at the controller's inputs, in clock periods against 32 x 15
+let condition = (v(xdut.va_high) gt halfsupply)*(v(xdut.vb_low) gt halfsupply) + (v(xdut.va_low) gt halfsupply)*(v(xdut.vb_high) gt halfsupply)
+let spell_start = first_rise
+let longest = 0
+let k = 1
+let searching = 1
+while searching gt 0
+  let rise = -1
+  let fall = -1
+  meas tran rise when condition=0.5 rise=$&k from=$&first_rise
+  if rise lt 0
+    let searching = 0
+  else
+    meas tran fall when condition=0.5 fall=1 from=$&rise
+    if fall lt 0
+      let fall = record
+      let searching = 0
+    end
+    if fall - rise gt longest
+      let longest = fall - rise
+    end
+    let k = k + 1
+  end
+  if k gt 200
+    let searching = 0
+  end
+end
+let tone_latch_spell_periods = longest/period
+let tone_va_high = -1
+let tone_va_low = -1
+meas tran tone_va_high max v(xdut.va) from=$&first_rise to=$&record
+meas tran tone_va_low min v(xdut.va) from=$&first_rise to=$&record
+print tone_latch_spell_periods tone_va_high tone_va_low
+wrdata record.dat v(xdut.va) v(xdut.vb) v(xdut.run)
+if failed gt 0
+  quit 1
+end
+.endc
+.end

@@ -76,15 +76,26 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 | testbus | analog output | node chosen by the scan word, through 200 kohm onto a 10 pF pad |
 | clk | input | 32 kHz filter clock |
 | rst_n | input | asynchronous reset, active low |
-| scan_clk, scan_in, scan_load | input | shift on the rising edge of scan_clk, copy to the shadow register on the rising edge of scan_load |
-| scan_out | output | read-back: with scan_load high, a scan_clk edge captures the shadow register and status |
-| start | input | starts eight clock periods of reset, then releases the input step |
+| scan_clk, scan_in | input | scan_in shifts in on the rising edge of scan_clk while scan_load is low |
+| scan_load | input | a rising edge while scan_clk is low copies the shift register to the shadow register and puts the filter in reset two to three clk periods later, until the next start. A rising edge while scan_clk is high starts a read-back and loads nothing |
+| scan_out | output | read-back: a rising edge of scan_clk while scan_load is high captures the status bit and the shadow register, status first on scan_out |
+| start | input | a rising edge starts eight clk periods of reset from the third clk edge after it, then releases the input step. The edge sets a flop, so a pulse shorter than a clk period is caught. Starts less than four clk periods apart count as one |
+| va_high, va_low, vb_high, vb_low | input | rail detectors, each high while that OTA output is near that rail. While the filter runs, vA at one rail and vB at the other for more than 32 times the f0 code clk periods (two periods of f0) without a break start the reset sequence as a start does |
 
 Every digital input passes through a two-inverter buffer before it reaches the logic and the clock generator.
 
 ## Scan word
 
-The word is shifted in most significant bit first. Bit 13 is the status slot, which the read-back fills and a load ignores.
+The word is shifted in most significant bit first. Bit 13 is the status slot, which the read-back fills and a load ignores. The level of scan_clk when scan_load rises tells a load from a read-back.
+
+| Operation | Pins |
+|---|---|
+| shift | fourteen rising edges of scan_clk with scan_load low, bit 13 first |
+| load | scan_load rises while scan_clk is low, then falls |
+| read-back | scan_load rises while scan_clk is high, the next rising edge of scan_clk captures, scan_load falls, and thirteen more edges shift bits 12 to 0 out on scan_out |
+| load and read-back | scan_load rises while scan_clk is low, and the next rising edge of scan_clk captures the word just loaded |
+
+A read-back never changes the loaded word. The logic_bench bench checks every field, the read-back and the sequencer against a reference model, on the RTL and on the synthesised netlist.
 
 | Bits | Field | Values |
 |---|---|---|

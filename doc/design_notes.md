@@ -76,6 +76,16 @@ With the extracted bank's stray on b the five-cell fixed part of the Q half was 
 
 With the drawn bank in the filter the mismatch bench refused every sample, because it counted each column's two end dummies as cells of that column's bit (40 a column against 38). A dummy has both plates on one net and holds no charge, so the bench now leaves out every cell whose plates share a net, and still refuses a bank whose bits do not hold 38, 76, 152 and 304 cells.
 
+## Model
+
+The model (nikgic/model.py) takes the charge balance of every clock phase over the core's capacitors and the one-period map that follows, with each parameter from a block simulation of the model bench at the same corner (nikgic/blocks.py). The first cut took each bilinear element's plate parasitics from the switched run of the elements bench, which moves 205.5 fF a phase at tt against 200 fF of cells, so 22 fF of plate parasitics. The agreement bench at tt then gave a model f0 of 2027.1 Hz against 1994.4 Hz on transistors, 1.64 % apart, with the limit at 1 %.
+
+Scratch runs of the same core record at tt located it. With ideal switches in place of the transmission gates in the four bilinear elements, the transistors gave 1975.3 Hz and the model without plate parasitics 1975.9 Hz. With ideal switches and 11 fF on each plate the transistors gave 2020.7 Hz and the model 2024.7 Hz. The model's charge balance therefore holds, and the real gates act in the filter like about 9 fF of plate parasitics in all, not 22 fF. A relaxation run of one element into a floating 2 pF node moved about as much as the switched run, so the floating node alone does not explain the difference, which is not found. The model now takes the plates' capacitance from an ac run with the clock held between its phases (8.0 fF at tt), and the agreement bench gives 0.04, 0.09 and 0.27 % at tt, ss_cold and ff_hot.
+
+The core record also depends on the solver's step. At 0.05 us in place of 0.5 us the same run gave f0 within 0.04 % and Q 5.6 % lower (3.84 against 4.06). f0 is what the agreement row compares, and the filter bench keeps its 0.5 us step, so the Q figures of the whole-circuit benches carry this uncertainty.
+
+The tester procedure on the model at tt finds f0 about 1 % high at code 2, rising to about 1.9 % in bandpass and 2.3 % in lowpass at code 15. The f0unit cell count was sized to centre code 1 on transistors, where about 89 fF of stray on a lowers f0 by about 2 %. That stray grows far more slowly than the bank, so its share falls at the higher codes and f0 moves towards the ratio of the effective elements to the bank. The codes whose f0 misses 2 % are listed in the datasheet.
+
 ## Open design issues
 
 In `make crossings` at ff, 1.98 V and 0 C the filter rang for about 1.1 ms after release, and then the sequencer dropped run with no edge on start or rst_n, so the filter went back to reset and gave no f0 or Q. The clock edges that the sequencer counts get no forced time points, so a flop flipped by the solver, as in the scan register, is one possible cause. It has not been told apart from a fault of the logic.
