@@ -16,7 +16,7 @@ The plan was reviewed before design work against the specification and its locke
      - Bandpass, code 1, Q = 4. Strays on a, b and c enter the transfer function (10 fF on a lowers f0 by 0.24 %, 10 fF on b raises Q by 2.0 %, on c lowers it by 1.9 %). A bank bit cut only at its bottom plate leaves about 0.18 pF on b.
      - High
      - Stray budget of 15 fF on a and 5 fF for Cb minus Cc. A dummy input device and dummy switch load on c. Bank bits switched at both plates, deselected bits at vcm. The model takes extracted node capacitances.
-     - Rows f0_error_typ and q_error on the filter bench with the extracted bank, and rows stray_a and stray_b_minus_c on the strays bench. Cb minus Cc is met (0.5 fF at tt). Ca is 89 fF against 15 and stands in signoff/pending. The model's test of the stray sensitivities comes with the model.
+     - Rows f0_error_typ and q_error on the filter bench with the extracted bank, and rows stray_a and stray_b_minus_c on the strays bench. Cb minus Cc is met (0.5 fF at tt). Ca is 89 fF against 15 and stands in signoff/pending. The model's test of the stray sensitivities (tests/test_charge_model.py) gives -0.24 % in f0 for 10 fF on a, +2.0 % in Q on b and -1.9 % on c.
    * - 2
      - Reset with a, b, c, vA and vB all at vcm runs each OTA open loop and slews the 20 pF vcm node, so the step becomes a ramp of up to 0.9 V.
      - High
@@ -36,12 +36,12 @@ The plan was reviewed before design work against the specification and its locke
      - About 1.1 % of the f0 error at tt comes from parts that an ideal network fed with OTA parameters leaves out, which can break the 1 % agreement limit.
      - High
      - The model takes extracted strays, plate capacitances, vcm output impedance and OTA settling, and runs through the same extractor. Agreement has its own bench.
-     - Row model_agreement. The model and the agreement bench are not built yet and are listed in signoff/pending.
+     - Row model_agreement on the agreement bench, which runs the code-1 record of the core with held levels and the model through the same extractor at every corner.
    * - 6
      - In notch, highpass and bandpass, OTA B has no feedback at half the phase rate, and plate parasitics turn that mode into a growing one.
      - High
      - Unswitched Cn of 20 fF across Y4 and across Y2 in those topologies.
-     - Row halfrate_vb on the filter bench (2 mV over the whole record, every corner). The model's eigenvalue test comes with the model.
+     - Row halfrate_vb on the filter bench (2 mV over the whole record, every corner). The model's tests reproduce the growth of 3.5 % a clock period without Cn and find every eigenvalue of the one-period map inside the unit circle at every code and topology, and the model bench prints the largest at each corner (map_radius).
    * - 7
      - The kit's MIM edge term on a 12.5 fF Q half against a 200 fF Cr moves Q by 5.4 % at ss_cold and 6.0 % at ff_hot.
      - High
@@ -51,7 +51,7 @@ The plan was reviewed before design work against the specification and its locke
      - At Q = 1 the ringing is gone after four periods, so a crossing rule rejects a good part. In lowpass at Q = 8 a 200 mV step drives the nodes beyond the input range.
      - Medium
      - The step falls with Q. A second-order fit for Q up to 2. A record shorter than four periods of f0 fails.
-     - Extractor tests at Q = 1 and Q = 8 with known answers. The tester procedure on the model at every code comes with the model.
+     - Extractor tests at Q = 1 and Q = 8 with known answers, and the tester procedure on the model bench at every topology, f0 code and Q code, with the step falling with Q.
    * - 9
      - CI time. A whole-circuit transient with about 2,000 logic devices was estimated at 6 to 9 minutes a corner, and the plan's 30 minute sum left out the critical path.
      - Medium
@@ -60,8 +60,8 @@ The plan was reviewed before design work against the specification and its locke
    * - R1
      - Bandpass, vin at vcm. With vA at the top rail and vB at the bottom, each OTA holds the other clipped, and no input breaks the state. Every bench starts from the sequencer's reset, so every row passes while the filter would stay dead in use.
      - High
-     - Not built yet. The filter is held in reset from rst_n until start. A detector that resets the filter when an OTA output stays clipped, and transistor runs from the latched state in each topology, are still to come.
-     - The case held in a transistor run at tt that was not kept in the project (vA forced to vdd and vB to 0 for five clock periods, then released): the state lasted the whole millisecond, and eight periods of reset cleared it. Open, listed as latched_state in signoff/pending.
+     - A rail detector on vA and vB, and a sequencer that resets the filter when both stay at opposite rails without a break for more than two periods of f0 at the loaded code.
+     - Rows latched_recovery and latched_check on the latched bench, a whole-circuit run from the latched state in bandpass at every corner and in the other topologies at tt, and the rail detector's rows on the railsense bench. The logic bench checks the count against the code.
    * - R2
      - A mismatch bench that varies only the banks leaves out the Cr elements, which dominate the f0 spread (0.51 against 0.11 of the cell sigma).
      - High
@@ -120,8 +120,8 @@ The first whole-circuit landing was reviewed by measurement (CI on a fresh clone
    * - C6
      - A load while the filter runs switches everything at once, a read-back reloads the shift register, the reset test sees X from time 0, and a short start pulse can be missed.
      - Medium
-     - Open, with the logic bench.
-     - logic_bench in signoff/pending.
+     - A load while running returns the filter to reset until the next start, the shadow loads only on a rising scan_load with scan_clk low so a read-back never reloads, and a flop clocked by start catches a pulse of any length.
+     - Rows logic_failures and logic_reset_unknowns on the logic bench, which checks the RTL and the synthesised netlist against a reference model and drives rst_n through X to 0.
    * - C7
      - Power is 10.007 uW against the 10 uW stretch.
      - Low
@@ -135,8 +135,8 @@ The first whole-circuit landing was reviewed by measurement (CI on a fresh clone
    * - C9
      - The extractor's crossing rule is sensitive to tester noise and drift.
      - Medium
-     - Open.
-     - extractor_noise in signoff/pending.
+     - The ringing is fitted over the whole held record with a level, a drift and a settling tail, by scipy's least_squares, and the fit reports its uncertainty.
+     - Extractor tests with 50 seeds of 0.3 mV noise at Q = 4 and 8, a 1 mV/ms drift and a 2 mV tail of 300 us.
    * - C10
      - The code-15 margin, the vcm follower's stability, the crossing runs and the node-a stray were on no list, and some covers above named tests that did not hold.
      - Medium

@@ -26,32 +26,44 @@ nikgic is a programmable switched-capacitor biquad for a wearable chip that reco
 
 ## Results
 
-Figures from the CI run named below (`signoff run` on signoff/nikgic.toml and signoff/f0bank.toml in `.ci/run`, 2026-12-23), with both f0 banks simulated from the drawn bank as Magic extracts it (capacitance only) and every other block from its schematic (junction areas and estimated wire loads), and with the synthesised logic as kit transistors. The kit's standard-cell netlists carry no junction areas, so the logic is simulated without them. The filter row is the whole circuit at f0 code 1, bandpass, Q code 1, with a 0.1 V step released by the sequencer and recorded on the test bus.
+Figures from the CI run of commit bb3de01 (`signoff run` on signoff/nikgic.toml and signoff/f0bank.toml in `.ci/run`, 2026-12-23), with both f0 banks simulated from the drawn bank as Magic extracts it (capacitance only), every other block from its schematic (junction areas and estimated wire loads), and the synthesised logic as kit transistors. The kit's standard-cell netlists carry no junction areas, so the logic is simulated without them. The filter row is the whole circuit at f0 code 1, bandpass, Q code 1, with a 0.1 V step released by the sequencer and recorded on the test bus. The datasheet (doc/datasheet.md) gives every row at every corner with its margin and source.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| f0 error, code 1, bandpass, Q = 4 | 2 % at tt, 3 % at corners | 0.02 % | 0.89 % | 0.67 % | met, extracted bank |
-| Q error at Q = 4 | 15 % | 0.5 % | 1.1 % | 1.8 % | met, extracted bank |
+| f0 error, code 1, bandpass, Q = 4 | 2 % at tt, 3 % at corners | 0.03 % | 0.89 % | 0.77 % | met, extracted bank |
+| Q error at Q = 4 | 15 % | 0.46 % | 1.19 % | 1.79 % | met, extracted bank |
 | OTA phase margin, 40 cases a corner | 55 deg | 67.5 deg | 68.4 deg | 63.0 deg | met, extracted bank |
 | vcm follower margin, 20 cases a corner | 55 deg | 88.5 deg | 88.7 deg | 88.3 deg | met, extracted bank |
-| bias error 300 us into a 100 us ramp | 5 % | 0.0004 % | 0.0001 % | 0.0002 % | met |
-| total power, clock running | 20 uW at tt | 9.59 uW | 7.19 uW | 14.4 uW | met |
-| total power, stretch | 10 uW at tt | 9.59 uW | | | met |
+| bias error 300 us into a 100 us ramp | 5 % | 0.0004 % | 0.0001 % | 0.0001 % | met |
+| total power, clock running | 20 uW at tt | 9.68 uW | | | met |
+| total power, stretch | 10 uW at tt | 9.68 uW | | | met |
+| input noise, 100 Hz to 2 kHz, lowpass, Q = 1 | 150 uVrms | 71.6 uV | 63.9 uV | 82.3 uV | met, model estimate |
+| THD at 500 mVpp, lowpass, stretch | -60 dB | -106 dB | -102 dB | -109 dB | met, model |
+| model against transistors, code-1 f0 | 1 % | 0.04 % | 0.09 % | 0.27 % | met, model and extracted bank |
+| f0 spread, one sigma, 20 seeds | 1 % | 0.045 % | | | met, model |
+| f0 error with three sigma of mismatch | 3 % | 1.02 % | | | met |
 | f0 error, lowpass, highpass, notch, bandpass at Q code 7 | 2 % at tt | 0.56 % | | | met, extracted bank |
 | Q error in the same four settings | 15 % at tt | 3.6 % | | | met, extracted bank |
 | settled level in the same four settings | 5 % at tt | 1.6 % | | | met, extracted bank |
-| f0 spread, one sigma, 20 seeds | 1 % | 0.043 % | | | met, extracted bank |
 | vcm at release | 3 mV | -0.53 mV | -1.64 mV | 0.63 mV | met, extracted bank |
-| half-rate content of vB | 2 mV | 0.38 mV | 0.36 mV | 0.48 mV | met, extracted bank |
+| half-rate content of vB | 2 mV | 0.36 mV | 0.36 mV | 0.52 mV | met, extracted bank |
 | stray on a, code 1 | 15 fF at tt | 89.1 fF | | | missed, extracted bank |
 | stray on b less stray on c, code 1 | 5 fF at tt | 0.5 fF | | | met, extracted bank |
 | notch depth, deepest point | 30 dB at tt | 30.4 dB | | | met, extracted bank |
 | notch frequency against f0 | 2 % at tt | 6.9 % | | | missed, extracted bank |
+| rail detector threshold from its rail | 100 to 350 mV | 208 mV | 244 mV | 180 mV | met |
+| rail detector power | 100 nW at tt | 74 nW | | | met |
+| recovery from the latched state, bandpass | 1375 us | 1337 us | not latched | not reset | missed at ss_cold and ff_hot |
+| recovery in notch, highpass, lowpass | 1375 us at tt | 1462 us | | | missed in notch |
+| logic bench failures, reset unknowns | 0 | 0, 0 | | | met, RTL and netlist |
+| logic flow violations, setup and hold slack | 0, 0 ns, 0 ns | 0, 3.90 ns, 0.153 ns | | | met, routed layout |
 | bank ratio error, codes 2 to 15 against code 1 | 0.2 % | 0.02 % | 0.02 % | 0.03 % | met, extracted bank alone |
 
 The filter bench also reads the loaded scan word back through scan_out at every corner and fails on any wrong bit. The power at ss_cold and ff_hot is for reference only, since the limit holds at tt. The mismatch row runs at tt, where signoff seeds its samples. The bank row comes from signoff/f0bank.toml, which also passes the kit's DRC in KLayout and Magic's full rules, LVS and extraction of the drawn bank. The f0unit cell count is sized on Magic's extraction, which gives each unit cell about 2.9 fF more than its MIM model (doc/design_notes.md, Drawn f0 bank).
 
-Each block's shortest bench was also run at eight crossings of process, supply, temperature and passives with the drawn bank, and every figure met its row (f0 error 1.15 %, Q error 5.5 % and OTA margin 62.0 deg at worst). The results are in doc/crossings.md, with an earlier miss at one crossing on the schematic whose cause is not found.
+The model (nikgic/model.py) is the charge balance of every clock phase over the core's capacitors, with its one-period map. Every parameter comes from block simulations that the model bench makes at the same corner, and its noise figure is an estimate from kT/C and the OTA and vcm densities of .noise. On the model the tester procedure at tt finds 131 of the 480 settings more than 2 % high in f0, in lowpass and notch at f0 codes 5 to 15 (datasheet, Test procedure).
+
+Each block's shortest bench was also run at eight crossings of process, supply, temperature and passives with the drawn bank, before the work on the model and the logic, and every figure met its row (f0 error 1.15 %, Q error 5.5 % and OTA margin 62.0 deg at worst). The results are in doc/crossings.md, with an earlier miss at one crossing on the schematic whose cause is not found.
 
 Rows not met and parts not built yet are listed, each with its figure or reason, in signoff/pending.
 
@@ -64,7 +76,9 @@ make filter    # installs the Python packages, synthesises the logic, draws the 
 make test      # installs the Python packages, synthesises the logic and runs the unit tests
 ```
 
-The project needs `signoff`, the sign-off command installed on the machine, together with ngspice, Yosys (with read_slang built in), Magic for the bank's drawing, KLayout for its picture, and the SKY130 kit. Only its last line SIGNOFF PASS is signed off. `.ci/run` installs the packages, builds from source, runs `make test`, draws the bank, runs `signoff run` on every configuration in signoff/ side by side, and prints signoff/pending. The last CI run, of commit 33d2f80 on 2026-12-23 in a fresh clone beside ../shared with an empty HOME on an 8-core machine, took 10 min 4 s (604 s) with exit code 0, and gave the same figures as the run of commit 9aaefb1 (11 min 34 s). It ended SIGNOFF PASS for the bank and SIGNOFF OPEN for the filter, with every failing item on the pending list, and both planted faults caught. The filter bench takes 6 to 10 minutes a corner, ss_cold the longest, and the three corners and the two configurations run side by side, so the filter at ss_cold is the critical path.
+The project needs `signoff`, the sign-off command installed on the machine, together with ngspice, Yosys (with read_slang built in), Icarus Verilog for the logic bench, OpenROAD with the stock OpenROAD-flow-scripts under FLOW_HOME for the logic flow, Magic for the bank's drawing, KLayout for its picture, and the SKY130 kit. Only its last line SIGNOFF PASS is signed off. `.ci/run` installs the packages, builds from source, runs `make test`, draws the bank, runs `signoff run` on every configuration in signoff/ side by side, and prints signoff/pending. `make logic-flow` runs the controller through the stock flow into build/flow, and `make datasheet-plots` remakes the datasheet's plots and code table from the model bench at tt and the agreement bench at every corner.
+
+The last CI run, of commit bb3de01 on 2026-12-23 in a fresh clone beside ../shared with an empty HOME on an 8-core machine, took 52 min 10 s (3130 s), against the aim of 30 minutes, and exited 1. The bank ended SIGNOFF PASS. The filter ended SIGNOFF FAIL because the latched-state rows and the swapped-input fault, which failed there, were not yet on the pending list, and they now are. Two whole-circuit runs outside CI shared the machine during that run. The filter and latched benches take 12 to 25 minutes a corner with the 139-cell controller as transistors, so they set the critical path (pending row ci_time).
 
 ## Ports
 
@@ -80,9 +94,8 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 | scan_load | input | a rising edge while scan_clk is low copies the shift register to the shadow register and puts the filter in reset two to three clk periods later, until the next start. A rising edge while scan_clk is high starts a read-back and loads nothing |
 | scan_out | output | read-back: a rising edge of scan_clk while scan_load is high captures the status bit and the shadow register, status first on scan_out |
 | start | input | a rising edge starts eight clk periods of reset from the third clk edge after it, then releases the input step. The edge sets a flop, so a pulse shorter than a clk period is caught. Starts less than four clk periods apart count as one |
-| va_high, va_low, vb_high, vb_low | input | rail detectors, each high while that OTA output is near that rail. While the filter runs, vA at one rail and vB at the other for more than 32 times the f0 code clk periods (two periods of f0) without a break start the reset sequence as a start does |
 
-Every digital input passes through a two-inverter buffer before it reaches the logic and the clock generator.
+Every digital input passes through a two-inverter buffer before it reaches the logic and the clock generator. Inside the IP a rail detector on vA and vB drives four more inputs of the controller (va_high, va_low, vb_high, vb_low). While the filter runs, vA at one rail and vB at the other for more than 32 times the f0 code clk periods (two periods of f0) without a break start the reset sequence as a start does.
 
 ## Scan word
 
@@ -114,16 +127,20 @@ After rst_n the shadow register holds bandpass, f0 code 1, Q code 1, with the te
 |---|---|
 | circuits | one block a file, SPICE subcircuits on the kit's devices |
 | rtl | scan register, decoder, sequencer and the controller top |
-| scripts | synthesis script, the netlister that writes build/controller.spice, and the f0 bank's drawing script with its picture |
-| benches | ngspice decks for the filter, the topologies, the OTA loops, the vcm loop, the node strays, the notch, the element values, the bank, the bias start-up, the OTA and vcm |
-| nikgic | the f0 and Q extractor, the post scripts, the mismatch bench and the first part of the model |
+| scripts | synthesis script, the netlister that writes build/controller.spice, the logic flow script with its configuration and constraints, the f0 bank's drawing script with its picture, and the datasheet's plot and table generators |
+| benches | ngspice decks for the filter, the latched state, the topologies, the OTA loops, the vcm loop, the node strays, the notch, the element values, the bank, the bias start-up, the rail detector, the OTA and vcm, and the Icarus logic bench with its reference model |
+| nikgic | the charge-balance model, the block simulations that feed it, the model, agreement, mismatch and logic bench commands, the f0 and Q extractor and the post scripts |
 | tests | unit tests of the extractor, the model and the mismatch bench, records written by tests/cases/generate.py, and the planted faults |
 | signoff | the locked limits, the filter and bank configurations and the pending list |
-| doc | design review table, design notes, the crossing runs and the bank's layout |
+| doc | datasheet with its plots and tables, design review table, design notes, the crossing runs and the bank's layout |
 
 ## Planted faults
+
+Each is a patch that signoff applies to a copy of the project. Its first lines say that it is a deliberate test bug.
 
 | Fault | Patch | Caught by |
 |---|---|---|
 | the OTA's input pair takes its gates from the wrong inputs | tests/faults/ota_inputs_swapped.patch | ota_phase_margin, negative at every corner |
 | the end dummy above the bit-0 column is wired as a unit of bit 0 | tests/faults/dummy_plate_on_top.patch | LVS of the drawn bank |
+| each unit cell of a bilinear element drawn at half the side, a quarter of Cr | tests/faults/bilinear_cell_half_side.patch | noise on the model bench, FAULT_NOISE |
+| the latch count compares with 16 times the f0 code in place of 32 | tests/faults/latch_count_halved.patch | logic_failures on the logic bench, 516 failures |

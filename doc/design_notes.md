@@ -86,6 +86,28 @@ The core record also depends on the solver's step. At 0.05 us in place of 0.5 us
 
 The tester procedure on the model at tt finds f0 about 1 % high at code 2, rising to about 1.9 % in bandpass and 2.3 % in lowpass at code 15. The f0unit cell count was sized to centre code 1 on transistors, where about 89 fF of stray on a lowers f0 by about 2 %. That stray grows far more slowly than the bank, so its share falls at the higher codes and f0 moves towards the ratio of the effective elements to the bank. The codes whose f0 misses 2 % are listed in the datasheet.
 
+## Controller
+
+The load-while-running flag holds D at 1, so synthesis placed a tie cell whose unused output the netlister refused. The netlister now gives an unused tie output a net of its own.
+
+Synthesis first built the new load clock with and2_0, which drove 14 clock pins with a slow edge, the case that the input buffers exist to prevent. The synthesis script now sizes that gate to and2_4 and fails when it does not find it.
+
+The controller grew from 86 to 139 cells (48 flops and one latch), and the filter bench at tt from 9.6 to 13.1 minutes in a side-by-side run. The flops are 1374 of its 2002 transistors, so synthesis options cannot shrink it much.
+
+A cut-down deck of the input buffers and the controller loaded the word only with the forced time points at every scan edge. The buffered scan_load edge reaches the flops about 7.5 ns after its source and the load clock about 7.7 ns, while the filter bench forced points only from 3 to 6 ns. The forced points now run from 3 to 11 ns after each edge.
+
+## Logic flow
+
+With the load-enable latch, OpenSTA reports exactly zero setup slack at the latch's D, since the latch borrows time, and the flow's own worst setup reads 0.00 for that reason. The figure script leaves out a latch end only when its slack is exactly zero, because the path from the latch's output carries the borrowed time.
+
+The tree builder first padded the latch's branch of scan_load with 26 clkbuf_16 cells to match the gated branch, and with another offset of scan_load it added 7684 delay buffers and detailed placement failed (DPL-0036). -no_insertion_delay removed the padding, at the cost of the clock-gating hold margin, which fell from 0.43 ns to 0.15 ns and is still met.
+
+At 30 % core utilisation the final controller routed with six met3 spacing violations, where the f0[1] and f0[2] pins sat against the VDD net at the right edge, and the detailed router spent 18 minutes in stubborn-tile iterations without clearing them. At 20 % the flow routes clean in about 80 s.
+
+## Extractor
+
+The crossing rule of the first extractor spread f0 by 0.10 % with 0.3 mV of tester noise on a 100 mV step (3 of 50 seeds beyond 0.2 %), and biased Q by 2.4 % with a 2 mV settling tail and by 2.5 % with a 1 mV/ms drift. The extractor now fits the whole held record above Q = 2 with scipy's least_squares, a damped sine with a level, a drift and, where the information criterion asks for it, a settling tail. Each term is also taken times the phase sign, because the two phases of a clock period hold different mixes of the same modes, and without it the model's own notch and highpass records at Q above 2 were refused or off by up to 1.6 % in f0 and 24 % in Q. The fit reports its own uncertainty.
+
 ## Open design issues
 
 In `make crossings` at ff, 1.98 V and 0 C the filter rang for about 1.1 ms after release, and then the sequencer dropped run with no edge on start or rst_n, so the filter went back to reset and gave no f0 or Q. The clock edges that the sequencer counts get no forced time points, so a flop flipped by the solver, as in the scan register, is one possible cause. It has not been told apart from a fault of the logic.
