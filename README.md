@@ -26,7 +26,7 @@ nikgic is a programmable switched-capacitor biquad for a wearable chip that reco
 
 ## Results
 
-Figures from the CI run of commit bb3de01 (`signoff run` on signoff/nikgic.toml and signoff/f0bank.toml in `.ci/run`, 2026-12-23), with both f0 banks simulated from the drawn bank as Magic extracts it (capacitance only), every other block from its schematic (junction areas and estimated wire loads), and the synthesised logic as kit transistors. The kit's standard-cell netlists carry no junction areas, so the logic is simulated without them. The filter row is the whole circuit at f0 code 1, bandpass, Q code 1, with a 0.1 V step released by the sequencer and recorded on the test bus. The datasheet (doc/datasheet.md) gives every row at every corner with its margin and source.
+Figures from the CI run of commit 15a1f64 (`signoff run` on signoff/nikgic.toml and signoff/f0bank.toml in `.ci/run`, 2026-12-23), with both f0 banks simulated from the drawn bank as Magic extracts it (capacitance only), every other block from its schematic (junction areas and estimated wire loads), and the synthesised logic as kit transistors. The kit's standard-cell netlists carry no junction areas, so the logic is simulated without them. The filter row is the whole circuit at f0 code 1, bandpass, Q code 1, with a 0.1 V step released by the sequencer and recorded on the test bus. The datasheet (doc/datasheet.md) gives every row at every corner with its margin and source.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -78,7 +78,7 @@ make test      # installs the Python packages, synthesises the logic and runs th
 
 The project needs `signoff`, the sign-off command installed on the machine, together with ngspice, Yosys (with read_slang built in), Icarus Verilog for the logic bench, OpenROAD with the stock OpenROAD-flow-scripts under FLOW_HOME for the logic flow, Magic for the bank's drawing, KLayout for its picture, and the SKY130 kit. Only its last line SIGNOFF PASS is signed off. `.ci/run` installs the packages, builds from source, runs `make test`, draws the bank, runs `signoff run` on every configuration in signoff/ side by side, and prints signoff/pending. `make logic-flow` runs the controller through the stock flow into build/flow, and `make datasheet-plots` remakes the datasheet's plots and code table from the model bench at tt and the agreement bench at every corner.
 
-The last CI run, of commit bb3de01 on 2026-12-23 in a fresh clone beside ../shared with an empty HOME on an 8-core machine, took 52 min 10 s (3130 s), against the aim of 30 minutes, and exited 1. The bank ended SIGNOFF PASS. The filter ended SIGNOFF FAIL because the latched-state rows and the swapped-input fault, which failed there, were not yet on the pending list, and they now are. Two whole-circuit runs outside CI shared the machine during that run. The filter and latched benches take 12 to 25 minutes a corner with the 139-cell controller as transistors, so they set the critical path (pending row ci_time).
+The last CI run, of commit 15a1f64 on 2026-12-23 in a fresh clone beside ../shared with an empty HOME on an 8-core machine, took 45 min 1 s (2701 s), against the aim of 30 minutes, with exit code 0. It ended SIGNOFF PASS for the bank and SIGNOFF OPEN for the filter, with every failing item on the pending list, and three of the four planted faults of the filter configuration caught (the fourth is listed). Two whole-circuit runs outside CI shared the machine during that run. The filter and latched benches take 12 to 25 minutes a corner with the 139-cell controller as transistors, so they set the critical path (pending row ci_time).
 
 ## Ports
 

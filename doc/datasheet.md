@@ -47,7 +47,7 @@ The sequencer holds the filter in reset with a and the input at vcm, vA shorted 
 
 ## Results
 
-The figures come from the CI run of commit bb3de01 on 2026-12-23 (`signoff run` on signoff/nikgic.toml and signoff/f0bank.toml in `.ci/run`, a fresh clone with an empty HOME). Both f0 banks are simulated from Magic's extraction of the drawn bank, every other block from its schematic, and the logic as the kit's cell transistors. The document "nikgic results by row" gives every row with its limit, its figure at each corner, its margin, its bench and whether it comes from the model, the schematic or the extracted layout.
+The figures come from the CI run of commit 15a1f64 on 2026-12-23, which gave the same values as that of commit bb3de01 (`signoff run` on signoff/nikgic.toml and signoff/f0bank.toml in `.ci/run`, a fresh clone with an empty HOME). Both f0 banks are simulated from Magic's extraction of the drawn bank, every other block from its schematic, and the logic as the kit's cell transistors. The document "nikgic results by row" gives every row with its limit, its figure at each corner, its margin, its bench and whether it comes from the model, the schematic or the extracted layout.
 
 | Row | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
@@ -76,7 +76,7 @@ On the model at tt the f0 error stays within 0.2 % at code 1 and rises with the 
 
 ## Plots
 
-Each plot is made by `make datasheet-plots`, which runs the model bench at tt and the agreement bench at every corner with `signoff sim` and then scripts/datasheet_plots.py. The bank layout is made by `make layout-png`.
+Each plot is made by `make datasheet-plots`, which runs the model bench at tt and the agreement bench at every corner with `signoff sim` and then scripts/datasheet_plots.py. The plots here were drawn by the same script from the model and agreement folders of the CI run of commit bb3de01. The bank layout is made by `make layout-png`.
 
 | Plot | Contents | From |
 |---|---|---|
