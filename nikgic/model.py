@@ -215,6 +215,19 @@ def ota_rows(dynamics, settling):
     return unknown, known
 
 
+def phase_rows(capacitors, new):
+    """Charge rows of phase new: the floating nodes and vcm as the switches change, then the floating
+    nodes alone while vcm relaxes."""
+    held_new, held_old = charge_rows(capacitors, new, 1 - new, (*FLOATING, "vcm"))
+    held = charge_rows(capacitors, new, new, FLOATING)[0][:, :len(NODES)]
+    return held_new, held_old, held
+
+
+def vcm_relaxation(dynamics):
+    """Share of vcm's step that is left at the end of a half period."""
+    return math.exp(-dynamics["vcm_conductance"] * HALF_PERIOD / dynamics["vcm_total"])
+
+
 def phase_map(capacitors, dynamics, new):
     """The node levels at the end of phase new as an affine map of those at the end of the other
     phase: a 6 by 9 matrix over (a, b, c, va, vb, vcm, old input, new input, one).
@@ -222,9 +235,8 @@ def phase_map(capacitors, dynamics, new):
     The switches close and the charge shares at once, with vcm held by its capacitance and the otas
     settling to within their settling error. vcm's buffer then draws vcm back towards its own level
     through its output conductance for the rest of the half period, and the floating nodes follow."""
-    old = 1 - new
     size = len(NODES)
-    held_new, held_old = charge_rows(capacitors, new, old, (*FLOATING, "vcm"))
+    held_new, held_old, held = phase_rows(capacitors, new)
     unknown = np.zeros((size, size))
     known = np.zeros((size, size + 3))
     unknown[:4] = held_new[:, :size]
@@ -234,14 +246,12 @@ def phase_map(capacitors, dynamics, new):
     unknown[4:], known[4:] = ota_rows(dynamics, dynamics["settling"])
     shared = np.linalg.solve(unknown, known)
 
-    relaxed = math.exp(-dynamics["vcm_conductance"] * HALF_PERIOD / dynamics["vcm_total"])
-    held = charge_rows(capacitors, new, new, FLOATING)[0][:, :size]
+    relaxed = vcm_relaxation(dynamics)
     unknown = np.zeros((size, size))
     known = np.zeros((size, size + 3))
     unknown[:3] = held
     known[:3] = held @ shared
     unknown[3:5], known[3:5] = ota_rows(dynamics, 0.0)
-    known[3:5, :size] = 0
     unknown[5, COLUMN["vcm"]] = 1
     known[5] = relaxed * shared[COLUMN["vcm"]]
     known[5, -1] += (1 - relaxed) * dynamics["vcm_error"]
@@ -437,29 +447,29 @@ def inverse_transfer(output_levels, input_levels):
     return level, derivative
 
 
-def large_signal_phase(capacitors, dynamics, transfer, new, state, input_old, input_new, iterations=50):
-    """phase_map with each ota's dc transfer in place of its gain, by Newton's method."""
+def large_signal_phase(rows, dynamics, transfer, state, input_old, input_new, iterations=50):
+    """phase_map with each ota's dc transfer in place of its gain, by Newton's method, from the rows
+    that phase_rows gives for the phase."""
     level, derivative = transfer
     size = len(NODES)
-    old = 1 - new
-    known_state = np.append(state, input_old)
+    held_new, held_old, held = rows
 
-    def solve(rows, right, guess):
+    def solve(charges, right, guess, vcm=None):
         levels = guess.copy()
+        count = len(charges)
         for _ in range(iterations):
             residual = np.empty(size)
             jacobian = np.zeros((size, size))
-            count = len(rows)
-            residual[:count] = rows @ levels - right
-            jacobian[:count] = rows
+            residual[:count] = charges @ levels - right
+            jacobian[:count] = charges
             for row, (output, (plus, minus)) in enumerate(OTAS.items(), start=count):
                 out = levels[COLUMN[output]]
                 residual[row] = levels[COLUMN[plus]] - levels[COLUMN[minus]] - level(out)
                 jacobian[row, COLUMN[plus]] = 1
                 jacobian[row, COLUMN[minus]] = -1
                 jacobian[row, COLUMN[output]] = -derivative(out)
-            if count == 3:
-                residual[5] = levels[COLUMN["vcm"]] - vcm_end
+            if vcm is not None:
+                residual[5] = levels[COLUMN["vcm"]] - vcm
                 jacobian[5, COLUMN["vcm"]] = 1
             step = np.linalg.solve(jacobian, -residual)
             levels += step
@@ -467,27 +477,23 @@ def large_signal_phase(capacitors, dynamics, transfer, new, state, input_old, in
                 return levels
         raise ValueError("the large-signal phase did not converge")
 
-    held_new, held_old = charge_rows(capacitors, new, old, (*FLOATING, "vcm"))
-    right = held_old @ known_state - held_new[:, COLUMN["input"]] * input_new
-    vcm_end = None
+    right = held_old @ np.append(state, input_old) - held_new[:, COLUMN["input"]] * input_new
     shared = solve(held_new[:, :size], right, state)
-
-    relaxed = math.exp(-dynamics["vcm_conductance"] * HALF_PERIOD / dynamics["vcm_total"])
-    vcm_end = dynamics["vcm_error"] + relaxed * (shared[COLUMN["vcm"]] - dynamics["vcm_error"])
-    held = charge_rows(capacitors, new, new, FLOATING)[0][:, :size]
-    return solve(held, held @ shared, shared)
+    vcm = dynamics["vcm_error"] + vcm_relaxation(dynamics) * (shared[COLUMN["vcm"]] - dynamics["vcm_error"])
+    return solve(held, held @ shared, shared, vcm)
 
 
 def harmonic_distortion(values, dynamics, topology, transfer, amplitude, tone_halves=256, periods=10, kept=4, harmonics=9):
     """THD of the output in the steady state for a tone of tone_halves half periods, in dB."""
     capacitors = network(values, topology)
+    rows = [phase_rows(capacitors, new) for new in (0, 1)]
     state = reset_state(dynamics)
     before = dynamics["vcm_error"]
     output = COLUMN[RESPONSE_NODE[topology]]
     record = []
     for index in range(tone_halves * periods):
         level = dynamics["vcm_error"] + amplitude * math.sin(2 * math.pi * (index + 1) / tone_halves)
-        state = large_signal_phase(capacitors, dynamics, transfer, index % 2, state, before, level)
+        state = large_signal_phase(rows[index % 2], dynamics, transfer, state, before, level)
         before = level
         record.append(state[output])
     # whole periods of the tone and of the clock, so no window is needed
