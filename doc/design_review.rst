@@ -61,7 +61,7 @@ The plan was reviewed before design work against the specification and its locke
      - Bandpass, vin at vcm. With vA at the top rail and vB at the bottom, each OTA holds the other clipped, and no input breaks the state. Every bench starts from the sequencer's reset, so every row passes while the filter would stay dead in use.
      - High
      - A rail detector on vA and vB, and a sequencer that resets the filter when both stay at opposite rails without a break for more than two periods of f0 at the loaded code.
-     - Rows latched_recovery and latched_check on the latched bench, a whole-circuit run from the latched state in bandpass at every corner and in the other topologies at tt, and the rail detector's rows on the railsense bench. The logic bench checks the count against the code.
+     - Rows latched_recovery and latched_check on the latched bench, a whole-circuit run from the latched state in bandpass at every corner and in the other topologies at tt, and the rail detector's rows on the railsense bench. The logic bench checks the count against the code. Recovery is met in bandpass at tt and in highpass and lowpass, and missed at ss_cold, at ff_hot and in notch, each listed in signoff/pending.
    * - R2
      - A mismatch bench that varies only the banks leaves out the Cr elements, which dominate the f0 spread (0.51 against 0.11 of the cell sigma).
      - High
