@@ -2,12 +2,18 @@ PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 RTL := rtl/scan_register.sv rtl/decoder.sv rtl/sequencer.sv rtl/controller.sv
+FLOW := scripts/logic_flow.sh scripts/logic_flow/config.mk scripts/logic_flow/controller.sdc scripts/logic_flow/figures.tcl
+ROUTED := build/flow/results/sky130hd/controller/base/6_final.v
 
-.PHONY: all setup logic logic-flow layout layout-png datasheet-plots filter filter-step test signoff crossings latched-tone clean
+.PHONY: all setup logic logic-flow layout layout-png datasheet-plots filter convergence test signoff crossings latched-tone clean
+
+# a flow whose figures fail leaves no routed netlist behind
+.DELETE_ON_ERROR:
 
 all: logic
 
-logic: build/controller.spice
+# the synthesised netlist for the whole-circuit benches, and the routed one the logic bench also simulates
+logic: build/controller.spice $(ROUTED)
 
 build/controller.json: $(RTL) scripts/synthesize.tcl $(LIBERTY)
 	mkdir -p build
@@ -16,8 +22,10 @@ build/controller.json: $(RTL) scripts/synthesize.tcl $(LIBERTY)
 build/controller.spice: build/controller.json scripts/netlist_spice.py
 	$(PYTHON) scripts/netlist_spice.py build/controller.json rtl/controller.sv $@
 
-# the controller through the stock OpenROAD flow, about 2 minutes
-logic-flow:
+# the controller through the stock OpenROAD flow into build/flow, about 2 minutes
+logic-flow: $(ROUTED)
+
+$(ROUTED): $(RTL) $(FLOW)
 	SIGNOFF_DIR=build/flow scripts/logic_flow.sh
 
 setup:
@@ -51,14 +59,19 @@ datasheet-plots: setup logic layout
 	signoff sim signoff/nikgic.toml agreement --out build/datasheet/agreement
 	PYTHONPATH=. $(PYTHON) scripts/datasheet_plots.py build/datasheet doc
 
-# the filter bench at half its solver step, outside CI
-filter-step: setup logic layout
-	signoff sim signoff/nikgic.toml filter --corner tt --at timestep=2.5e-7
+# the core record at eighteen solver settings at tt and ss_cold, outside CI, about two hours on four cores
+convergence: setup logic layout
+	CONVERGENCE_WORKERS=2 signoff sim benches/convergence.toml convergence --corner tt --out build/convergence/tt & tt=$$!; \
+	CONVERGENCE_WORKERS=2 signoff sim benches/convergence.toml convergence --corner ss_cold --out build/convergence/ss_cold & ss_cold=$$!; \
+	status=0; wait $$tt || status=1; wait $$ss_cold || status=1; exit $$status
 
-# each block's shortest bench at the crossings of the ranges, outside CI; about 20 minutes on 8 cores
+# each block's shortest bench at the eight crossings beyond the specification's corners, outside CI, about an hour on 8 cores
+CROSSINGS := ss_cold_high,ss_hot_low,ss_hot_high,ff_hot_low,ff_cold_low,ff_cold_high,ss_cold_passives_low,ff_hot_passives_high
 crossings: setup logic layout
-	status=0; for bench in bias_startup ota vcm ota_loop filter; do \
-	  signoff sim benches/crossings.toml $$bench || status=1; done; exit $$status
+	status=0; \
+	signoff sim -j 3 benches/crossings.toml bias_startup ota vcm ota_loop railsense --corner $(CROSSINGS) --out build/crossings/small || status=1; \
+	signoff sim -j 3 benches/crossings.toml filter --corner $(CROSSINGS) --out build/crossings/filter || status=1; \
+	exit $$status
 
 # a clipping highpass tone at f0 code 15 that must not trip the latch reset, outside CI, two to three hours
 latched-tone: setup logic layout

@@ -4,6 +4,10 @@ effective switched capacitance of a bilinear element and of a q half at every q 
 .param dv=0.02
 .csparam fs={fs}
 .csparam dv={dv}
+* trap at reltol 1e-4 agrees with reltol 1e-5 (design notes, Solver convergence)
+.param reltol=1e-4
+.csparam reltol={reltol}
+.csparam vntol={min(1e-6, reltol/100)}
 vsupply vdd 0 {vdd}
 vclk clk 0 pulse(0 {vdd} 0 5n 5n {0.5/fs-5n} {1/fs})
 xclock clk p1 p1b p2 p2b vdd 0 clockgen
@@ -29,6 +33,7 @@ vq2 q2 0 0
 * A bilinear element moves 2 c dv at each phase, four times c dv fs in all.
 * The q half's design value is cr (code + 1)/16, taken against the simulated cr.
 .control
+option reltol=$&reltol vntol=$&vntol
 let code = 0
 let worst = 0
 while code lt 8

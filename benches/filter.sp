@@ -89,6 +89,8 @@ cvout vout 0 2p
 ctestbus testbus 0 10p
 
 * klu makes the run twice as fast, and the shunt gives the series mim nodes of the q bank a dc path.
+* The default reltol here is the whole circuit's affordable setting. Its f0 and Q wander with the
+* step, so the filter bench takes them from the core record at the converged setting.
 * bypass is left off because it corrupted a shadow flop of the scan register in this run.
 .options klu rshunt=1e12
 

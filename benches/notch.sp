@@ -9,6 +9,10 @@ nikgic notch depth, code 1, q code 1
 .csparam release={release}
 .csparam halfsupply={vdd/2}
 .csparam amplitude={amplitude}
+* trap at reltol 1e-4 agrees with reltol 1e-5 (design notes, Solver convergence)
+.param reltol=1e-4
+.csparam reltol={reltol}
+.csparam vntol={min(1e-6, reltol/100)}
 
 * The synthesised logic is left out, as in the topologies bench. DC sources give the notch levels.
 vsupply vdd 0 {vdd}
@@ -62,6 +66,9 @@ vreset reset 0 pwl(0 {vdd} {release} {vdd} {release+1n} 0)
 .options klu rshunt=1e12
 .save v(vout) v(vin) v(run)
 .control
+option reltol=$&reltol vntol=$&vntol
+* steps near a clock edge fall under the 10 ps of wrdata's default digits
+set numdgt=12
 set num_threads=1
 * the design f0
 tran 0.5u 2.05m 0 0.5u

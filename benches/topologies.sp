@@ -4,6 +4,10 @@ nikgic step response, code 1, lowpass highpass notch at q code 1 and bandpass at
 
 .param fs=32k
 .param step=0.1
+* trap at reltol 1e-4 agrees with reltol 1e-5 (design notes, Solver convergence)
+.param reltol=1e-4
+.csparam reltol={reltol}
+.csparam vntol={min(1e-6, reltol/100)}
 
 * The synthesised logic is left out because it makes a run six times slower.
 * The filter bench runs it. DC sources give the decoder's levels here.
@@ -60,6 +64,9 @@ vreset reset 0 pwl(0 {vdd} {8/fs+5n} {vdd} {8/fs+6n} 0)
 * vin is saved because the post script takes the step from it
 .save v(vout) v(testbus) v(vin) v(vcm) v(run)
 .control
+option reltol=$&reltol vntol=$&vntol
+* steps near a clock edge fall under the 10 ps of wrdata's default digits
+set numdgt=12
 * levels by case, in the order lowpass highpass notch bandpass
 compose lowpasslevel values 1 0 0 0
 compose highpasslevel values 0 1 0 0

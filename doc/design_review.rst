@@ -96,7 +96,7 @@ The first whole-circuit landing was reviewed by measurement (CI on a fresh clone
      - ss_cold, f0 code 1: both OTA loops below 0 deg of margin (-23.6 deg), and the filter oscillates. A minimum regular transmission gate is 662 kohm at mid-rail there.
      - High
      - The static selectors and switches use lvt devices at the same widths (about 31 kohm at ss_cold). The clocked gates stay regular.
-     - Row ota_phase_margin at every corner (63.3 deg at worst, ff_hot), and rows f0_error_corners and q_error on the filter bench at ss_cold. The ota_loop bench also ran at eight crossings of process, supply, temperature and passives (benches/crossings.toml), 62.4 deg at worst.
+     - Row ota_phase_margin at every corner (63.0 deg at worst, ff_hot, in the CI run of commit 15a1f64), and rows f0_error_corners and q_error on the filter bench at ss_cold. The ota_loop bench also ran at eight crossings of process, supply, temperature and passives (benches/crossings.toml, doc/crossings.md), 62.0 deg at worst, at ff, 1.98 V and 0 C.
    * - C2
      - Q is 9 to 12 % low at the corners, an additive damping error of about 0.027 in 1/Q.
      - High
@@ -116,7 +116,7 @@ The first whole-circuit landing was reviewed by measurement (CI on a fresh clone
      - The scan word loaded or not with the solver's step, and one step of a few ns could flip flops of the shift chain.
      - High
      - The filter bench forces time points through every scan_clk rise and scan_load edge, and reads the word back through scan_out, failing the run when a bit differs.
-     - The filter bench at every corner, and make filter-step at half the step (read back right at tt).
+     - The filter bench at every corner, which fails on any wrong bit of the read-back, and the controller bench's read-back at every corner at reltol 1e-5. Without the points the whole circuit's word did not load at reltol 1e-3 or 1e-4 at tt (design notes, Solver convergence).
    * - C6
      - A load while the filter runs switches everything at once, a read-back reloads the shift register, the reset test sees X from time 0, and a short start pulse can be missed.
      - Medium
@@ -126,7 +126,7 @@ The first whole-circuit landing was reviewed by measurement (CI on a fresh clone
      - Power is 10.007 uW against the 10 uW stretch.
      - Low
      - One bias unit, 100 nA, into a diode of one unit in each OTA and the vcm buffer, with the same mirror ratios. The monitor branch is not gated.
-     - Row power_stretch, met at 9.59 uW at tt.
+     - Row power_stretch, met at 9.68 uW at tt (filter bench, whole circuit, build/runs/filter_tt on 2026-12-24).
    * - C8
      - The OTA's devices carry m=, which share one mismatch draw.
      - Medium
@@ -142,3 +142,78 @@ The first whole-circuit landing was reviewed by measurement (CI on a fresh clone
      - Medium
      - The ota_loop bench runs code 15 at every corner, the crossings are a make target, and the rest are listed.
      - Rows vcm_phase_margin, stray_a, stray_b_minus_c, vcm_release_error and halfrate_vb. The crossings in doc/crossings.md were run before the bank was drawn.
+
+Review of the corners, the drawn bank and the model
+---------------------------------------------------
+
+This review reran CI on a fresh clone and single benches on copies of the project, and read the circuits, decks, RTL, model and documents. Rows D1 to D12 are its findings, each with the test or run that covers it now or the reason it is still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - At ngspice's default reltol (1e-3) the core record's f0 and Q moved with the step and the method, f0 from -0.12 to +0.57 % and Q from -2.2 to +5.6 % at tt, so every transient figure was the solver's.
+     - High
+     - Every bench whose figure is a frequency, a Q, a level or a depth runs at trap, reltol 1e-4, vntol 1e-6, with the step it had. The whole circuit with its logic stays at the default, and gives only the release, the read-back, the ringing and the power.
+     - Rows solver_f0_difference and solver_q_difference of the convergence bench (make convergence, outside CI), the ladder of eighteen settings at tt and ss_cold in the design notes (Solver convergence), and runs of the topologies, notch and elements benches at reltol 1e-5 beside 1e-4.
+   * - D2
+     - f0 grows with the code, since the f0unit cell count centres code 1 by absorbing the stray on a, which is a far smaller share of the higher codes' banks.
+     - High
+     - Open. The stray on a is to be cut to its budget first, then f0unit and the lowpass trim sized to the true ratio.
+     - Item model_tester_codes in signoff/pending, with the codes that miss 2 % on the model. No f0 row above code 1 runs on transistors yet.
+   * - D3
+     - Node a carries 89 fF at code 1 against the 15 fF budget, and about 42 fF more acts on it in the notch than the strays bench finds. The notch zero sits above the poles.
+     - High
+     - Open. Bank 2's top-net wire is to be shortened and shielded, and the Q bit selectors taken off a.
+     - Rows stray_a, notch_frequency_error and notch_depth, each listed in signoff/pending with its figure.
+   * - D4
+     - No netlist carries the p-well to deep n-well junction of the isolated wells under the OTA input pairs and the dummy input on c, about 20 fF on c.
+     - High
+     - Open. The junction is to be added with each well's area and edge, and an equal one on b.
+     - Not covered yet. Rows stray_b_minus_c, q_error and notch_depth do not carry the junction.
+   * - D5
+     - Both whole-circuit benches released the filter four clock periods late at ss_cold, and the notch latched run at tt was reset four periods late. A deck of the buffers and the controller alone at ss_cold never released.
+     - High
+     - The controller bench runs the input buffers and the controller on transistors at every corner at trap, reltol 1e-5. The cause was the solver, which at reltol 1e-4 and looser flipped flops with their clock and data steady (design notes, Controller). The logic, the netlister and the buffers are unchanged.
+     - Rows controller_release, controller_load_reset, controller_trip and controller_readback at every corner, row filter_release on the whole circuit, and the logic bench, which trips the latch count at f0 codes 1, 8 and 15 on the routed netlist.
+   * - D6
+     - At ff_hot vA and vB sat at opposite rails only while the upset held b, and the filter then rang back, so no latch was made. At ss_cold the upset came before the late release.
+     - High
+     - D6FIX
+     - D6COVER
+   * - D7
+     - The model's distortion comes from the OTAs' dc transfer alone. On transistors THD is -59.4 dB at tt in lowpass at Q code 7 and 500 mVpp, against the model's -106 dB.
+     - High
+     - Open. A transistor THD bench and the mechanism in the model are not built.
+     - Not covered yet. Row thd_stretch reads met from the model alone.
+   * - D8
+     - The model's plate parasitics were taken from an ac run after the switched run gave 1.64 % against the transistor record, so model_agreement is partly a fit.
+     - Medium
+     - Open. Every element is to be measured as the filter drives it, with independent settings printed beside the code-1 row.
+     - Row model_agreement at code 1 only (0.24 % at tt at reltol 1e-4, agreement bench run at tt in build/check).
+   * - D9
+     - The extractor's fit has no alternating term below Q = 2, so notch records at Q codes 3 to 7 are refused or read high, and a record whose ringing stops is accepted.
+     - Medium
+     - Open.
+     - Item model_tester_codes in signoff/pending counts the refused notch records. The extractor tests do not hold these cases yet.
+   * - D10
+     - The model's tester table gives Q 11.7 to 12.8 % high at Q code 0 in bandpass and notch, close to the 15 % limit.
+     - Medium
+     - Open. The cause is not found.
+     - Not covered yet. No Q row runs at Q code 0 on transistors.
+   * - D11
+     - CI took 2332 s on 8 cores and 6201 s confined to two, with the scan preamble's forced points holding about half of each whole-circuit run.
+     - Medium
+     - D11FIX
+     - D11COVER
+   * - D12
+     - The fault table, pending rows, review rows C1, C7 and C10, the rail_power reason and the crossings note quoted stale or false figures, the logic model restarted a second start that the RTL merges, no table gave the read-back rule, and the flow times its own resynthesis.
+     - Medium
+     - Each statement is corrected against the present records. The logic bench's model merges a second start as the RTL does, the README gives the start window and the read-back rule, and the logic bench simulates the flow's routed netlist.
+     - Rows logic_failures and logic_reset_unknowns on the RTL, the synthesised netlist and the routed netlist, with second starts at 2.5, 3.5 and 4.5 periods and the latch trip at f0 codes 1, 8 and 15. This table and the README.

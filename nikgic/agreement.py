@@ -7,7 +7,8 @@ import numpy as np
 from nikgic import model
 from nikgic.blocks import CORE, BlockError, Corner, run
 from nikgic.extractor import ExtractionError, extract
-from nikgic.filter_post import read_record, release_time
+from nikgic.records import read_record, release_time
+from nikgic.solver import CONVERGED
 
 F0_CODE = 1
 Q_CODE = 1
@@ -60,25 +61,31 @@ vsel_vcm sel_vcm 0 0
 vsel_monitor sel_monitor 0 0
 vrun run 0 pwl(0 0 {{8/fs+5n}} 0 {{8/fs+6n}} {{vdd}})
 vreset reset 0 pwl(0 {{vdd}} {{8/fs+5n}} {{vdd}} {{8/fs+6n}} 0)
-.options klu rshunt=1e12
-.save v(testbus) v(vin) v(vcm) v(run)
+.options klu rshunt=1e12 method={method} reltol={reltol} vntol={vntol}
+.save v(testbus) v(vin) v(vcm) v(run) v(vb)
 .control
 set num_threads=1
-tran 0.5u {stop} 0 0.5u
-wrdata core.dat v(testbus) v(vin) v(vcm) v(run)
+* steps near a clock edge fall under the 10 ps of wrdata's default digits
+set numdgt=12
+tran {timestep} {stop} 0 {timestep}
+wrdata {label}.dat v(testbus) v(vin) v(vcm) v(run) v(vb)
 .endc
 .end
 """
 
 
-def transistor_record(folder, header, netlist, vdd):
+RECORD_VECTORS = ("testbus", "vin", "vcm", "run", "vb")
+
+
+def transistor_record(folder, header, netlist, vdd, solver=CONVERGED, label="core"):
+    """The core record at one solver setting, its release and the step that the input switch applied."""
     stop = 8 / model.CLOCK_HZ + RECORD_PERIODS / model.design_f0(F0_CODE)
-    run(folder, "core", CORE_RECORD.format(header=header, netlist=netlist, core=CORE, clock=model.CLOCK_HZ,
-                                           step=STEP, stop=f"{stop:.6g}"))
-    time, record = read_record(folder / "core.dat", ("testbus", "vin", "vcm", "run"))
+    run(folder, label, CORE_RECORD.format(header=header, netlist=netlist, core=CORE, clock=model.CLOCK_HZ,
+                                          step=STEP, stop=f"{stop:.6g}", label=label, **solver.fields()))
+    time, record = read_record(folder / f"{label}.dat", RECORD_VECTORS)
     release = release_time(time, record["run"], vdd)
     step = np.interp(release, time, record["vin"]) - np.interp(release, time, record["vcm"])
-    return time, record["testbus"], release, step
+    return time, record, release, step
 
 
 def model_record(corner, step):
@@ -96,9 +103,9 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     temperature = float(os.environ["SIGNOFF_TEMP"])
 
-    time, testbus, release, step = transistor_record(folder, header, netlist, vdd)
+    time, record, release, step = transistor_record(folder, header, netlist, vdd)
     f0_nominal, q_nominal = model.design_f0(F0_CODE), model.design_q(Q_CODE)
-    transistors = extract(time, testbus, release, f0_nominal, q_nominal, clock_hz=model.CLOCK_HZ, phase_origin=release)
+    transistors = extract(time, record["testbus"], release, f0_nominal, q_nominal, clock_hz=model.CLOCK_HZ, phase_origin=release)
 
     corner = Corner(folder, header, netlist, temperature)
     time, value = model_record(corner, step)

@@ -7,6 +7,7 @@ import numpy as np
 
 from nikgic import mismatch
 from nikgic.model import CLOCK_HZ, HALF_PERIOD, TOPOLOGIES
+from nikgic.solver import CONVERGED
 
 CORE = Path(__file__).resolve().parent.parent / "circuits" / "gic.spice"
 Q_CODES = range(8)
@@ -42,7 +43,7 @@ vminus minus 0 {{vdd/2-{dv}}}
 vq0 q0 0 0
 vq1 q1 0 0
 vq2 q2 0 0
-.options rshunt=1e12
+.options rshunt=1e12 reltol={reltol} vntol={vntol}
 
 * a bilinear element moves 2 c dv at each phase
 .control
@@ -390,7 +391,8 @@ class Corner:
     def __init__(self, folder, header, netlist, temperature):
         self.temperature = temperature
         files = {"header": header, "netlist": netlist, "core": CORE, "dv": DV, "clock": CLOCK_HZ,
-                 "period": 1 / CLOCK_HZ, "half_period_less_edge": HALF_PERIOD - 5e-9}
+                 "period": 1 / CLOCK_HZ, "half_period_less_edge": HALF_PERIOD - 5e-9,
+                 "reltol": CONVERGED.reltol, "vntol": CONVERGED.vntol}
 
         library = mismatch.subcircuits(mismatch.read(netlist) + mismatch.read(CORE))
         top = [line.lower().split() for line in mismatch.logical_lines(mismatch.DECK.split(".control")[0])[1:]

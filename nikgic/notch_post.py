@@ -26,7 +26,7 @@ from pathlib import Path
 import numpy as np
 
 from nikgic.extractor import ExtractionError, levenberg_marquardt
-from nikgic.filter_post import CLOCK_HZ, F0_DESIGN_HZ, read_record, release_time
+from nikgic.records import CLOCK_HZ, F0_DESIGN_HZ, read_record, release_time
 
 REFERENCE_HZ = 500.0
 VECTORS = ("vout", "vin", "run")

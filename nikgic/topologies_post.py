@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from nikgic.extractor import ExtractionError, extract
-from nikgic.filter_post import CLOCK_HZ, F0_DESIGN_HZ, read_record, release_time
+from nikgic.records import CLOCK_HZ, F0_DESIGN_HZ, read_record, release_time
 
 # record, response, q code, gain from the step to the settled output
 CASES = (

@@ -10,8 +10,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from nikgic import model  # noqa: E402
+from nikgic.agreement import RECORD_VECTORS  # noqa: E402
 from nikgic.extractor import extract  # noqa: E402
-from nikgic.filter_post import read_record, release_time  # noqa: E402
+from nikgic.records import read_record, release_time  # noqa: E402
 
 CORNERS = {"tt": 1.8, "ss_cold": 1.62, "ff_hot": 1.98}
 # the architecture's input range on a, b and c, and the ota swing taken where its gain has fallen by 6 dB
@@ -150,7 +151,7 @@ def main():
         rows = list(csv.DictReader(handle))
     records = {}
     for corner, vdd in CORNERS.items():
-        time, record = read_record(runs / "agreement" / "spec" / "agreement" / corner / "core.dat", ("testbus", "vin", "vcm", "run"))
+        time, record = read_record(runs / "agreement" / "spec" / "agreement" / corner / "core.dat", RECORD_VECTORS)
         records[corner] = (time, record["testbus"], release_time(time, record["run"], vdd))
     time, testbus, release = records["tt"]
     transistor = extract(time, testbus, release, model.design_f0(1), model.design_q(1), phase_origin=release)

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from nikgic.extractor import ExtractionError, step_shape
-from nikgic.filter_post import F0_DESIGN_HZ
+from nikgic.records import F0_DESIGN_HZ
 from nikgic.topologies_post import level_error_pct
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -33,6 +33,9 @@ module controller_model (
 
   localparam logic [12:0] AFTER_RESET = 13'b0_000_001_0001_10;
   localparam int LATENCY = 3;
+  // the start or load flop is held clear from the second clk edge after it to the fourth, so a
+  // second one before the fourth edge is merged with the first
+  localparam int MERGE_EDGES = 4;
   localparam int RESET_PERIODS = 8;
 
   typedef enum {IDLE, RESETTING, RUNNING} mode_t;
@@ -42,8 +45,8 @@ module controller_model (
   mode_t       mode;
   int          periods_left;
   int          held;
-  bit          start_pending;
-  bit          load_pending;
+  bit          start_seen;
+  bit          load_seen;
   int          start_edges;
   int          load_edges;
   bit [1:0]    signature_late;
@@ -73,17 +76,17 @@ module controller_model (
   always @(posedge scan_load) begin
     if (rst_n === 1'b1 && scan_clk === 1'b0) begin
       shadow = chain[12:0];
-      if (!load_pending) begin
-        load_pending = 1;
-        load_edges   = 0;
+      if (!load_seen) begin
+        load_seen  = 1;
+        load_edges = 0;
       end
     end
   end
 
   always @(posedge start) begin
-    if (rst_n === 1'b1 && !start_pending) begin
-      start_pending = 1;
-      start_edges   = 0;
+    if (rst_n === 1'b1 && !start_seen) begin
+      start_seen  = 1;
+      start_edges = 0;
     end
   end
 
@@ -97,19 +100,19 @@ module controller_model (
       mode           = IDLE;
       periods_left   = 0;
       held           = 0;
-      start_pending  = 0;
-      load_pending   = 0;
+      start_seen     = 0;
+      load_seen      = 0;
       signature_late = 0;
     end else begin
       fire_start = 0;
       fire_load  = 0;
-      if (start_pending && ++start_edges == LATENCY) begin
-        fire_start    = 1;
-        start_pending = 0;
+      if (start_seen) begin
+        fire_start = ++start_edges == LATENCY;
+        if (start_edges == MERGE_EDGES) start_seen = 0;
       end
-      if (load_pending && ++load_edges == LATENCY) begin
-        fire_load    = 1;
-        load_pending = 0;
+      if (load_seen) begin
+        fire_load = ++load_edges == LATENCY;
+        if (load_edges == MERGE_EDGES) load_seen = 0;
       end
       seen = signature_late[1];
       signature_late = {signature_late[0], (va_high && vb_low) || (va_low && vb_high)};

@@ -60,6 +60,7 @@ module logic_bench;
   bit comparing = 0;
   int periods = 0;
   int run_falls = 0;
+  int run_rise_period = 0;
   logic [12:0] expected;
 
   task automatic check(input bit ok, input string what);
@@ -93,6 +94,7 @@ module logic_bench;
   end
 
   always @(negedge run) if (comparing) run_falls++;
+  always @(posedge run) run_rise_period = periods;
 
   task automatic periods_wait(input int count);
     repeat (count) @(posedge clk);
@@ -216,6 +218,50 @@ module logic_bench;
     start_pulse(2 * CLK_PERIOD);
     periods_wait(3 + RESET_PERIODS + 1);
     check(run === 1'b1, "run after a start");
+  endtask
+
+  // run rises this many clk edges after first, or stays low if edges is 0
+  task automatic run_from(input int first, input int edges, input string what);
+    while (periods - first < (edges > 0 ? edges : 3 + RESET_PERIODS + 8) + 2) @(posedge clk);
+    #(CLK_PERIOD / 2);
+    if (edges > 0)
+      check(run === 1'b1 && run_rise_period - first == edges,
+            $sformatf("%s, run rose %0d clk edges after the first, not %0d", what, run_rise_period - first, edges));
+    else
+      check(run === 1'b0, $sformatf("%s, run stays low", what));
+  endtask
+
+  // a second start some tenths of a clk period after the first, which comes offset after a rising clk edge
+  task automatic second_start(input int offset, input int tenths, input int edges);
+    int falls = run_falls;
+    int first;
+    string what = $sformatf("a second start %0d.%0d periods after a first start %0d ns after a clk edge",
+                            tenths / 10, tenths % 10, offset);
+    @(posedge clk);
+    #(offset) start = 1;
+    first = periods;
+    #(CLK_PERIOD / 2) start = 0;
+    #(tenths * CLK_PERIOD / 10 - CLK_PERIOD / 2) start = 1;
+    #(CLK_PERIOD / 2) start = 0;
+    run_from(first, edges, what);
+    check(run_falls == falls + 1, {what, ", run falls once"});
+  endtask
+
+  // a start 1.5 periods after a load, then a second load of the same word
+  task automatic second_load(input int tenths, input int edges);
+    int first;
+    string what = $sformatf("a second load %0d.%0d periods after the first, a start between", tenths / 10, tenths % 10);
+    shift_word({1'b0, expected});
+    #(SCAN_PERIOD / 2);
+    clear_of_clk();
+    scan_load = 1;
+    first = periods;
+    #(SCAN_PERIOD / 2) scan_load = 0;
+    #(3 * CLK_PERIOD / 2 - SCAN_PERIOD / 2) start = 1;
+    #(CLK_PERIOD / 2) start = 0;
+    #(tenths * CLK_PERIOD / 10 - 2 * CLK_PERIOD) scan_load = 1;
+    #(SCAN_PERIOD / 2) scan_load = 0;
+    run_from(first, edges, what);
   endtask
 
   task automatic rails(input logic a_high, input logic a_low, input logic b_high, input logic b_low);
@@ -373,6 +419,19 @@ module logic_bench;
     check(run === 1'b0, "a second start during the reset sequence restarts it");
     periods_wait(1);
     check(run === 1'b1, "run after the second start");
+
+    // second starts and loads, merged before the fourth clk edge after the first. That edge comes
+    // 3.4 periods after a start 600 ns after a clk edge, and 3.95 periods after one 50 ns after it.
+    second_start(600, 25, 3 + RESET_PERIODS);
+    second_start(600, 35, 7 + RESET_PERIODS);
+    second_start(600, 45, 8 + RESET_PERIODS);
+    second_start(50, 25, 3 + RESET_PERIODS);
+    second_start(50, 35, 3 + RESET_PERIODS);
+    second_start(50, 45, 7 + RESET_PERIODS);
+    second_load(25, 5 + RESET_PERIODS);
+    second_load(45, 0);
+    check_fields(expected, "after a second load");
+    start_and_run();
 
     // a start shorter than a clk period, between edges and across one
     load_word(make_word(2, 1, 1, 3, 1));

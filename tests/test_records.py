@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from nikgic.extractor import ExtractionError
-from nikgic.filter_post import CLOCK_HZ, columns, half_rate_mv, release_time
+from nikgic.records import CLOCK_HZ, columns, half_rate_mv, release_time
 
 HALF = 0.5 / CLOCK_HZ
 

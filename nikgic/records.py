@@ -1,16 +1,10 @@
-import os
-import sys
-from pathlib import Path
-
 import numpy as np
 
-from nikgic.extractor import ExtractionError, extract
+from nikgic.extractor import ExtractionError
 
 CLOCK_HZ = 32e3
 F0_DESIGN_HZ = 1993.6
 Q_DESIGN = 4.0
-
-VECTORS = ("testbus", "vb", "vcm", "run")
 
 
 def columns(path):
@@ -60,26 +54,3 @@ def half_rate_mv(time, value, origin, end, window=32):
     demodulated = held * (-1.0) ** np.arange(len(held))
     envelope = np.convolve(demodulated, np.ones(window) / window, mode="valid")
     return 1e3 * np.max(np.abs(envelope))
-
-
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    time, record = read_record(folder / "record.dat", VECTORS)
-    testbus, vb, vcm, run = (record[name] for name in VECTORS)
-    release = release_time(time, run, vdd)
-    # printed before the extraction, so that a record it refuses still shows them
-    print(f"vcm_release_error_mv = {1e3 * (np.interp(release, time, vcm) - vdd / 2):.4g}", flush=True)
-    print(f"halfrate_vb_mv = {half_rate_mv(time, vb, release, time[-1]):.4g}", flush=True)
-    result = extract(time, testbus, release, F0_DESIGN_HZ, Q_DESIGN, clock_hz=CLOCK_HZ, phase_origin=release)
-    print(f"f0_hz = {result.f0_hz:.6g}")
-    print(f"q = {result.q:.6g}")
-    print(f"f0_error_pct = {100 * abs(result.f0_hz / F0_DESIGN_HZ - 1):.4g}")
-    print(f"q_error_pct = {100 * abs(result.q / Q_DESIGN - 1):.4g}")
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (ExtractionError, OSError, ValueError) as error:
-        sys.exit(f"filter_post: {error}")

@@ -93,7 +93,7 @@ The last CI run, of commit 15a1f64 on 2026-12-23 in a fresh clone beside ../shar
 | scan_clk, scan_in | input | scan_in shifts in on the rising edge of scan_clk while scan_load is low |
 | scan_load | input | a rising edge while scan_clk is low copies the shift register to the shadow register and puts the filter in reset two to three clk periods later, until the next start. A rising edge while scan_clk is high starts a read-back and loads nothing |
 | scan_out | output | read-back: a rising edge of scan_clk while scan_load is high captures the status bit and the shadow register, status first on scan_out |
-| start | input | a rising edge starts eight clk periods of reset from the third clk edge after it, then releases the input step. The edge sets a flop, so a pulse shorter than a clk period is caught. Starts less than four clk periods apart count as one |
+| start | input | a rising edge starts eight clk periods of reset from the third clk edge after it, then releases the input step. The edge sets a flop, so a pulse shorter than a clk period is caught. A second start before the fourth rising clk edge after the first is merged with it (see Scan word) |
 
 Every digital input passes through a two-inverter buffer before it reaches the logic and the clock generator. Inside the IP a rail detector on vA and vB drives four more inputs of the controller (va_high, va_low, vb_high, vb_low). While the filter runs, vA at one rail and vB at the other for more than 32 times the f0 code clk periods (two periods of f0) without a break start the reset sequence as a start does.
 
@@ -105,10 +105,14 @@ The word is shifted in most significant bit first. Bit 13 is the status slot, wh
 |---|---|
 | shift | fourteen rising edges of scan_clk with scan_load low, bit 13 first |
 | load | scan_load rises while scan_clk is low, then falls |
-| read-back | scan_load rises while scan_clk is high, the next rising edge of scan_clk captures, scan_load falls, and thirteen more edges shift bits 12 to 0 out on scan_out |
+| read-back | scan_load rises while scan_clk is high, the next rising edge of scan_clk captures, scan_load falls while scan_clk is still high, and thirteen more edges shift bits 12 to 0 out on scan_out |
 | load and read-back | scan_load rises while scan_clk is low, and the next rising edge of scan_clk captures the word just loaded |
 
-A read-back never changes the loaded word. The logic_bench bench checks every field, the read-back and the sequencer against a reference model, on the RTL and on the synthesised netlist.
+A read-back never changes the loaded word. scan_load must fall while scan_clk is high after the capturing edge. If it falls before that edge nothing is captured, and scan_out shifts out the last word shifted in. If it falls while scan_clk is low, the latch that chose the read-back reopens onto an enabled load gate, a race that can load the shift register and return the filter to reset. The rule is read from the RTL, and Icarus does not show the race.
+
+A second start is merged with the first if it rises before the fourth rising clk edge after the first start, because the start flop stays set until the second edge and is held clear from the second edge to the fourth. A start from the fourth edge on restarts the reset sequence from the third edge after itself. The window is therefore three to four clk periods long, with the first start's phase against clk. A second load merges in the same way.
+
+The logic_bench bench checks every field, the read-back, the sequencer, second starts at 2.5, 3.5 and 4.5 periods and the latch trip at f0 codes 1, 8 and 15 against a reference model, on the RTL, on the synthesised netlist and on the flow's routed netlist.
 
 | Bits | Field | Values |
 |---|---|---|
@@ -140,7 +144,8 @@ Each is a patch that signoff applies to a copy of the project. Its first lines s
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| the OTA's input pair takes its gates from the wrong inputs | tests/faults/ota_inputs_swapped.patch | ota_phase_margin, negative at every corner |
+| the OTA's input pair takes its gates from the wrong inputs | tests/faults/ota_inputs_swapped.patch | not caught, a listed miss. The ota_loop bench at ss_cold finds no unity crossing and exits with an error, which the fault check counts as no catch |
+| the OTA's Miller capacitor drawn 6 um square in place of 19 um | tests/faults/miller_cap_small.patch | ota_phase_margin |
 | the end dummy above the bit-0 column is wired as a unit of bit 0 | tests/faults/dummy_plate_on_top.patch | LVS of the drawn bank |
 | each unit cell of a bilinear element drawn at half the side, a quarter of Cr | tests/faults/bilinear_cell_half_side.patch | noise on the model bench, FAULT_NOISE |
 | the latch count compares with 16 times the f0 code in place of 32 | tests/faults/latch_count_halved.patch | logic_failures on the logic bench, 516 failures |

@@ -56,11 +56,55 @@ The scan word loaded right or wrong with the solver's step (0.5 us trap right, 0
 
 The filter bench now forces a time point every 50 ps from 3 to 6 ns after each rising edge of scan_clk and each edge of scan_load, where the buffered edge reaches the flops. In the scratch deck this loaded and read back the right word at steps of 0.5 and 0.25 us, and 100 ps points did not. The bench reads the loaded word back through scan_out and fails the run when any bit differs. A pulse source with zero width sets only its first breakpoint in ngspice, so the sources that force the points have equal rise, width and fall.
 
+## Solver convergence
+
+At ngspice's default reltol of 1e-3 the core record wandered with the step and the method. The convergence bench (nikgic/convergence.py, `make convergence`) runs the core record of the agreement bench (bandpass, f0 code 1, Q code 1, held levels, extracted bank, 2.7 ms) at eighteen settings and takes each against trap at 0.05 us, reltol 1e-5 and vntol 1e-7. vntol is 1e-7 at reltol 1e-5 and 1e-6 elsewhere. The table comes from `make convergence` on 2026-12-24, and each entry is the run of its setting in build/convergence/CORNER/spec/convergence/CORNER/, a folder named by the method, step, reltol and vntol.
+
+| Method | Step (us) | reltol | f0 error at tt (%) | Q at tt | CPU at tt (s) | f0 error at ss_cold (%) | Q at ss_cold | CPU at ss_cold (s) |
+|---|---|---|---|---|---|---|---|---|
+| trap | 0.05 | 1e-05 | +0.245 | 3.9188 | 362 | +0.902 | 4.0455 | 536 |
+| gear | 0.05 | 1e-05 | +0.243 | 3.9188 | 401 | +0.902 | 4.0457 | 608 |
+| trap | 0.1 | 1e-05 | +0.244 | 3.9186 | 262 | +0.903 | 4.0458 | 319 |
+| gear | 0.1 | 1e-05 | +0.242 | 3.9191 | 360 | +0.903 | 4.0456 | 368 |
+| trap | 0.5 | 1e-05 | +0.248 | 3.9181 | 259 | +0.902 | 4.0459 | 234 |
+| gear | 0.5 | 1e-05 | +0.237 | 3.9196 | 373 | +0.896 | 4.0432 | 360 |
+| trap | 0.05 | 0.0001 | +0.244 | 3.9192 | 312 | +0.899 | 4.0458 | 327 |
+| gear | 0.05 | 0.0001 | +0.241 | 3.9172 | 331 | +0.899 | 4.0461 | 391 |
+| trap | 0.1 | 0.0001 | +0.244 | 3.9177 | 227 | +0.900 | 4.0461 | 254 |
+| gear | 0.1 | 0.0001 | +0.243 | 3.9172 | 220 | +0.899 | 4.0460 | 272 |
+| trap | 0.5 | 0.0001 | +0.240 | 3.9174 | 139 | +0.900 | 4.0470 | 154 |
+| gear | 0.5 | 0.0001 | +0.242 | 3.9165 | 165 | +0.905 | 4.0470 | 161 |
+| trap | 0.05 | 0.001 | -0.140 | 3.9202 | 265 | +0.897 | 4.0468 | 240 |
+| gear | 0.05 | 0.001 | +0.373 | 3.9947 | 222 | +0.899 | 4.0456 | 180 |
+| trap | 0.1 | 0.001 | +0.173 | 4.2227 | 139 | +0.886 | 4.0481 | 113 |
+| gear | 0.1 | 0.001 | +0.534 | 3.9848 | 135 | +0.898 | 4.0478 | 115 |
+| trap | 0.5 | 0.001 | +0.039 | 4.0429 | 55 | +0.887 | 4.0481 | 44 |
+| gear | 0.5 | 0.001 | +0.031 | 3.9806 | 77 | +0.900 | 4.0460 | 67 |
+
+At tt the default tolerance moved f0 over 0.67 % and Q over 7.7 %. Every setting at reltol 1e-4 or tighter lies within 0.01 % of the reference in f0 and 0.06 % in Q at both corners. At ss_cold even the default lay within 0.02 % and 0.07 %, which is why the corner figures looked settled. Trap at 0.5 us, reltol 1e-4 and vntol 1e-6 is the converged setting of every bench whose figure is a frequency, a Q, a level or a depth (nikgic/solver.py). It lies 0.005 % in f0 and 0.037 % in Q from the reference at tt and 0.002 % and 0.037 % at ss_cold (rows solver_f0_difference and solver_q_difference), at 2.5 times the CPU of the default.
+
+The decks that take their figures from a transient carry reltol as a parameter, so that `--at reltol=1e-5` gives the tighter check run. At tt, with the runs in build/check:
+
+| Bench | reltol 1e-4 | reltol 1e-5 | CPU (s) at 1e-4 and 1e-5 |
+|---|---|---|---|
+| topologies, f0 error, worst | 0.548 % (lowpass) | 0.555 % | 589, 915 |
+| topologies, Q error, worst | 1.71 % (highpass) | 1.69 % | |
+| topologies, level error, worst | 1.27 % (notch) | 1.27 % | |
+| notch, deepest point | 28.28 dB at 2139.0 Hz | 28.18 dB at 2139.2 Hz | 181, 341 |
+| elements, effective Cr | 206.42 fF | 206.34 fF | 55, 71 |
+| elements, Q half at Q code 1 | +6.24 % | +6.02 % | |
+
+Every topology agrees within 0.007 % in f0, 0.06 % in Q and 0.004 % in level. At the default tolerance the same benches had given a notch 30.4 dB deep at 2132 Hz, a worst topology Q error of 3.6 % and a Q half 2.48 % above its design value at Q code 1, so those were the solver's figures. The notch now misses its 30 dB depth row.
+
+The whole circuit with its logic cannot afford the converged setting. Without the forced time points at the scan edges its word did not load at reltol 1e-3 (seven of fourteen bits wrong in the read-back, test bus off), and at reltol 1e-4 six bits still read back wrong after 2182 s of CPU at tt, against about 13 minutes at the default with the points. The points therefore stay, the whole circuit runs at the default tolerance, and it gives the release, the read-back, the ringing and the power. The filter bench takes f0, Q, vcm at release and the half-rate content of vB from the core record at the converged setting, run beside it.
+
+At reltol 1e-5 some steps near a clock edge are shorter than 10 ps, the resolution of wrdata's default nine digits at 2 ms, and a record then had times that did not rise. The decks that write records for the extractor set numdgt to 12.
+
 ## Q element
 
 Q was 9 to 12 % low at the three corners. The elements bench (benches/elements.sp) holds a bilinear element and a Q half between two DC sources at vcm plus and minus 20 mV, with the clock running, and takes the effective switched capacitance from the difference of the two average currents, so that charge injection cancels. At tt it gave 205.8 fF for Cr and 28.9 fF for a Q half at Q code 1, against 25.7 fF for one eighth of that Cr. The Q of the filter follows from these two alone (2 x 28.9 / 205.8 gives Q = 3.56, and the filter bench gave 3.60). Each active element of the Q half adds 1.0 to 1.6 fF, the junctions and gate overlap of the four clocked gates on its two switched plates, which move charge with the plates. The same share on Cr is under 3 %.
 
-One set of clocked gates shared by the bits, with static low-threshold selectors between the bits and the shared plates, was tried in a scratch copy of the Q half. Each selected bit then put a whole selector, two low-threshold gates, on a switched plate, and the excess rose to 2.3 fF a bit, so that structure was not taken. The fixed part is now five unit cells in series in place of four, which takes back the parasitic share of two active elements at Q code 1. The elements bench then gives a Q-half error of +2.5 % at Q code 1, -7.0 % at Q code 0 (Q = 8) and +3.8 % at worst among the other codes, and the filter bench at tt gave Q = 3.94 (1.5 % low). The fixed part is to be checked again once the extracted bank puts its strays on a, b and c.
+One set of clocked gates shared by the bits, with static low-threshold selectors between the bits and the shared plates, was tried in a scratch copy of the Q half. Each selected bit then put a whole selector, two low-threshold gates, on a switched plate, and the excess rose to 2.3 fF a bit, so that structure was not taken. The fixed part is now five unit cells in series in place of four, which takes back the parasitic share of two active elements at Q code 1. The elements bench then gives a Q-half error of +2.5 % at Q code 1, -7.0 % at Q code 0 (Q = 8) and +3.8 % at worst among the other codes, and the filter bench at tt gave Q = 3.94 (1.5 % low). Those figures were taken at the default tolerance. At reltol 1e-4 the elements bench gives +6.2 % at Q code 1 and +6.7 % at worst, and the core record Q = 3.917 (2.1 % low), see Solver convergence. The fixed part is to be checked again once the extracted bank puts its strays on a, b and c.
 
 ## Drawn f0 bank
 
@@ -82,7 +126,7 @@ The model (nikgic/model.py) takes the charge balance of every clock phase over t
 
 Scratch runs of the same core record at tt located it. With ideal switches in place of the transmission gates in the four bilinear elements, the transistors gave 1975.3 Hz and the model without plate parasitics 1975.9 Hz. With ideal switches and 11 fF on each plate the transistors gave 2020.7 Hz and the model 2024.7 Hz. The model's charge balance therefore holds, and the real gates act in the filter like about 9 fF of plate parasitics in all, not 22 fF. A relaxation run of one element into a floating 2 pF node moved about as much as the switched run, so the floating node alone does not explain the difference, which is not found. The model now takes the plates' capacitance from an ac run with the clock held between its phases (8.0 fF at tt), and the agreement bench gives 0.04, 0.09 and 0.27 % at tt, ss_cold and ff_hot.
 
-The core record also depends on the solver's step. At 0.05 us in place of 0.5 us the same run gave f0 within 0.04 % and Q 5.6 % lower (3.84 against 4.06). f0 is what the agreement row compares, and the filter bench keeps its 0.5 us step, so the Q figures of the whole-circuit benches carry this uncertainty.
+The core record also depends on the solver's step. At 0.05 us in place of 0.5 us the same run gave f0 within 0.04 % and Q 5.6 % lower (3.84 against 4.06). That was at the default tolerance, where the record wanders with the step (see Solver convergence). Every core record now runs at reltol 1e-4.
 
 The tester procedure on the model at tt finds f0 about 1 % high at code 2, rising to about 1.9 % in bandpass and 2.3 % in lowpass at code 15. The f0unit cell count was sized to centre code 1 on transistors, where about 89 fF of stray on a lowers f0 by about 2 %. That stray grows far more slowly than the bank, so its share falls at the higher codes and f0 moves towards the ratio of the effective elements to the bank. The codes whose f0 misses 2 % are listed in the datasheet.
 
@@ -95,6 +139,12 @@ Synthesis first built the new load clock with and2_0, which drove 14 clock pins 
 The controller grew from 86 to 139 cells (48 flops and one latch), and the filter bench at tt from 9.6 to 13.1 minutes in a side-by-side run. The flops are 1374 of its 2002 transistors, so synthesis options cannot shrink it much.
 
 A cut-down deck of the input buffers and the controller loaded the word only with the forced time points at every scan edge. The buffered scan_load edge reaches the flops about 7.5 ns after its source and the load clock about 7.7 ns, while the filter bench forced points only from 3 to 6 ns. The forced points now run from 3 to 11 ns after each edge.
+
+Both whole-circuit benches released the filter four clock periods late at ss_cold (531.255 us against 406.255 us), and the notch latched run at tt was reset four periods late. The controller bench (benches/controller.sp), the input buffers and the controller alone on transistors, found the cause in the solver. At reltol 1e-4 and looser ngspice accepted time points in which a flop changed state while its clock and data were steady, in the first nanoseconds of a pad edge before the buffered edge arrived. With trap a bit of the reset count flipped, and with gear bits of the scan chain, and which flop moved with the method, the step and the corner. A late release of four periods fits one flip of count bit 2. Nothing in the logic, the netlister or the buffers was at fault, since the pin order of every cell matches the kit's netlist, the buffered clock switches cleanly in about 0.3 ns at ss_cold, and at reltol 1e-5 every flop switches about 0.5 ns after its buffered edge. The controller bench therefore runs trap at reltol 1e-5, whose edges agree with reltol 1e-6 within 1 ps at ss_cold. The whole circuit cannot afford that setting (see Solver convergence), so its release is a row of its own (filter_release) and the controller bench holds the logic's timing at every corner.
+
+The logic bench's reference model restarted the reset sequence for a second start that came after the third clk edge of the first, while the RTL merges every second start until the fourth edge, because the start flop is held clear from the second edge to the fourth. New cases with second starts at 2.5, 3.5 and 4.5 periods failed 13 checks on the RTL against that model. The model now holds a start or a load for four clk edges, fires on the third and ignores a second one within them, and the RTL is unchanged.
+
+OpenROAD resynthesises the netlist that it places and times, so its slack belongs to the routed netlist (6_final.v), not to the Yosys netlist of the whole-circuit runs. The logic bench now simulates both, and make logic builds the routed one.
 
 ## Logic flow
 
