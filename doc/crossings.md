@@ -1,23 +1,20 @@
 # Crossings
 
-Each block's shortest bench was run outside CI at the crossings of the supply and temperature ranges at each process corner, and with the passives opposite to the transistors, from benches/crossings.toml on 2026-12-23, with both f0 banks simulated from the drawn bank as Magic extracts it and every other block from its schematic. The bias, OTA loop and vcm benches ran as `signoff sim benches/crossings.toml BENCH`, and the filter bench at the eight crossings as `signoff sim benches/crossings.toml filter --corner NAME`, one run a corner side by side. The rows for tt, ss_cold and ff_hot are the CI run's for the filter and the same runs' for the other benches. `make crossings` runs the same benches at every corner one bench after another.
+`make crossings` runs each block's shortest bench at the eight crossings of the supply and temperature ranges at each process corner, and with the passives opposite to the transistors, from benches/crossings.toml. It is outside CI. CI runs the same benches at the specification's three corners only, and the README gives those rows. The runs below were made on 2026-12-24 with the present logic, the rail detector's bench and both f0 banks simulated from the drawn bank as Magic extracts it, every other block from its schematic. The bias, OTA, vcm, OTA loop and rail detector benches ran in build/crossings/small (693 s of CPU), and the filter bench in build/crossings/filter (7842 s of CPU, 45 minutes on three cores).
 
-| Corner | Process | Supply | Temperature | Passives | Bias error | OTA loop margin, worst | vcm error | Filter f0 error | Filter Q error | Scan read-back errors |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | tt | 1.80 V | 27 C | typical | 0.0004 % | 67.5 deg | -0.37 mV | 0.02 % | 0.5 % | 0 |
-| ss_cold | ss | 1.62 V | 0 C | high | 0.0001 % | 68.4 deg | -1.41 mV | 0.89 % | 1.1 % | 0 |
-| ff_hot | ff | 1.98 V | 70 C | low | 0.0001 % | 63.0 deg | 0.74 mV | 0.67 % | 1.8 % | 0 |
-| ss_cold_high | ss | 1.98 V | 0 C | high | 0.00001 % | 71.3 deg | -0.17 mV | 0.80 % | 5.5 % | 0 |
-| ss_hot_low | ss | 1.62 V | 70 C | high | 0.003 % | 73.8 deg | -0.50 mV | 0.82 % | 0.8 % | 0 |
-| ss_hot_high | ss | 1.98 V | 70 C | high | 0.00004 % | 72.0 deg | 0.66 mV | 0.83 % | 0.1 % | 0 |
-| ff_hot_low | ff | 1.62 V | 70 C | low | 0.0001 % | 63.5 deg | -0.42 mV | 1.14 % | 3.4 % | 0 |
-| ff_cold_low | ff | 1.62 V | 0 C | low | 0.0002 % | 63.4 deg | -1.33 mV | 1.15 % | 0.1 % | 0 |
-| ff_cold_high | ff | 1.98 V | 0 C | low | 0.0002 % | 62.0 deg | -0.08 mV | 1.14 % | 0.5 % | 0 |
-| ss_cold_passives_low | ss | 1.62 V | 0 C | low | 0.00004 % | 63.3 deg | -1.53 mV | 1.09 % | 0.2 % | 0 |
-| ff_hot_passives_high | ff | 1.98 V | 70 C | high | 0.005 % | 70.6 deg | 0.8 mV | 1.07 % | 0.8 % | 0 |
+The filter bench takes f0, Q and vcm at release from the core record with held levels at the converged setting (trap, reltol 1e-4), and the release, the read-back, the ringing and the power from the whole circuit with its logic at the default tolerance (design notes, Solver convergence). The release error is in clock periods against the RTL.
 
-Every filter run rang and was measured, and every figure meets the rows of the specification. The vcm error is the vcm bench's, taken apart from the filter.
+| Corner | Process | Supply | Temperature | Passives | Bias error | OTA loop margin, worst | vcm error | Rail threshold | Rail power | f0 error | Q error | Release error | Read-back errors | Whole-circuit ringing |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_high | ss | 1.98 V | 0 C | high | 1.2e-05 % | 71.3 deg | -0.17 mV | 228.5 to 241.5 mV | 70 nW | 1.06 % | 1.29 % | 0 periods | 0 | rings |
+| ss_hot_low | ss | 1.62 V | 70 C | high | 0.0029 % | 73.8 deg | -0.50 mV | 164.5 to 262.5 mV | 66 nW | 0.91 % | 0.15 % | 0 periods | 0 | rings |
+| ss_hot_high | ss | 1.98 V | 70 C | high | 3.8e-05 % | 72.0 deg | 0.66 mV | 162.5 to 259.5 mV | 82 nW | 1.10 % | 1.68 % | 0 periods | 0 | rings |
+| ff_hot_low | ff | 1.62 V | 70 C | low | 0.00012 % | 63.5 deg | -0.42 mV | 180.5 to 193.5 mV | 82 nW | 0.75 % | 3.04 % | 0 periods | 0 | rings |
+| ff_cold_low | ff | 1.62 V | 0 C | low | 0.00022 % | 63.3 deg | -1.33 mV | 159.5 to 265.5 mV | 68 nW | 0.83 % | 2.30 % | 0 periods | 0 | rings |
+| ff_cold_high | ff | 1.98 V | 0 C | low | 0.0002 % | 62.0 deg | -0.08 mV | 156.5 to 263.5 mV | 87 nW | 0.87 % | 0.78 % | 0 periods | 0 | refused |
+| ss_cold_passives_low | ss | 1.62 V | 0 C | low | 3.9e-05 % | 63.3 deg | -1.53 mV | 239.5 to 242.5 mV | 70 nW | 1.08 % | 0.36 % | 4 periods | 0 | rings |
+| ff_hot_passives_high | ff | 1.98 V | 70 C | high | 0.0054 % | 70.6 deg | 0.85 mV | 178.5 to 180.5 mV | 77 nW | 1.01 % | 0.18 % | 0 periods | 0 | rings |
 
-Before the bank was drawn, the same crossings on the schematic met every row but one. At ff_cold_high the filter then rang for about 1.1 ms after release, and the sequencer dropped run with no start or rst_n edge, so the filter went back to reset and gave no f0 or Q. With the drawn bank the same crossing rang to the end of the record. The cause of the earlier drop is not found, so it stays listed as crossing_ff_cold_high in signoff/pending.
+f0, Q, the OTA loops, the bias, the rail detector and the read-back meet their rows at every crossing. The power rows hold at tt alone, and the whole circuit drew 8.7 to 11.4 uW at the crossings. Two whole-circuit runs went wrong in their logic.
 
-`make filter-step` runs the filter bench at tt with half the solver step (0.25 us). On 2026-12-23, before the bank was drawn, it read the word back with no error and gave an f0 error of 0.64 % and a Q error of 9.2 %, against 0.59 % and 9.9 % at the 0.5 us step. It was not rerun with the drawn bank.
+At ss_cold_passives_low (ss, 1.62 V, 0 C, as ss_cold but with low passives) the sequencer released the filter four clock periods late, as the whole circuit does at ss_cold. At ff_cold_high the sequencer dropped run at 1.125 ms, 23 periods after the release, with no edge on start or rst_n, so the whole circuit's record stopped ringing and the extractor refused it. The same drop was seen at this crossing on the schematic before the bank was drawn. The controller bench, the buffers and the controller alone at reltol 1e-5, finds that at reltol 1e-4 and looser the solver flips flops whose clock and data are steady (design notes, Controller), and both runs fit such a flip in a whole circuit that runs at the default tolerance. The controller bench at ff_cold_high (build/crossings/controller_ff_cold_high) met all four of its rows, with every edge of run on its clk edge. The controller bench did not run at the other crossings.
