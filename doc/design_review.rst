@@ -61,7 +61,7 @@ The plan was reviewed before design work against the specification and its locke
      - Bandpass, vin at vcm. With vA at the top rail and vB at the bottom, each OTA holds the other clipped, and no input breaks the state. Every bench starts from the sequencer's reset, so every row passes while the filter would stay dead in use.
      - High
      - A rail detector on vA and vB, and a sequencer that resets the filter when both stay at opposite rails without a break for more than two periods of f0 at the loaded code.
-     - Rows latched_recovery and latched_check on the latched bench, a whole-circuit run from the latched state in bandpass at every corner and in the other topologies at tt, and the rail detector's rows on the railsense bench. The logic bench checks the count against the code. Recovery is met in bandpass at tt and in highpass and lowpass, and missed at ss_cold, at ff_hot and in notch, each listed in signoff/pending.
+     - Rows latched_recovery and latched_check on the latched bench, a whole-circuit run from the latched state in bandpass at every corner and in the other topologies at tt, and the rail detector's rows on the railsense bench. The logic bench checks the count against the code, and the controller bench trips it on transistors. Recovery is met at tt and ss_cold and in every topology at tt. At ff_hot no latch holds, listed in signoff/pending (rows D6).
    * - R2
      - A mismatch bench that varies only the banks leaves out the Cr elements, which dominate the f0 spread (0.51 against 0.11 of the cell sigma).
      - High
@@ -141,7 +141,7 @@ The first whole-circuit landing was reviewed by measurement (CI on a fresh clone
      - The code-15 margin, the vcm follower's stability, the crossing runs and the node-a stray were on no list, and some covers above named tests that did not hold.
      - Medium
      - The ota_loop bench runs code 15 at every corner, the crossings are a make target, and the rest are listed.
-     - Rows vcm_phase_margin, stray_a, stray_b_minus_c, vcm_release_error and halfrate_vb. The crossings in doc/crossings.md were run before the bank was drawn.
+     - Rows vcm_phase_margin, stray_a, stray_b_minus_c, vcm_release_error and halfrate_vb. The crossings in doc/crossings.md were rerun on 2026-12-24 with the drawn bank, the present logic and the rail detector's bench, outside CI.
 
 Review of the corners, the drawn bank and the model
 ---------------------------------------------------
@@ -185,8 +185,8 @@ This review reran CI on a fresh clone and single benches on copies of the projec
    * - D6
      - At ff_hot vA and vB sat at opposite rails only while the upset held b, and the filter then rang back, so no latch was made. At ss_cold the upset came before the late release.
      - High
-     - D6FIX
-     - D6COVER
+     - The upset is timed from run rising and holds b at vdd for four clock periods. A latch counts only if it holds two periods after the upset ends, and a run with none fails. Forced points at every clk edge keep the logic on its RTL. At ff_hot the off pfets of b's reset switch and the lowpass trim selector leak about 0.53 uA into b, and no latch holds with either polarity (design notes, Latched bench).
+     - Rows latched_recovery and latched_check at every corner, latched_recovery_topologies and latched_check_topologies at tt. Met at tt and ss_cold and in every topology at tt, open at ff_hot with no latch, listed in signoff/pending.
    * - D7
      - The model's distortion comes from the OTAs' dc transfer alone. On transistors THD is -59.4 dB at tt in lowpass at Q code 7 and 500 mVpp, against the model's -106 dB.
      - High
@@ -210,8 +210,8 @@ This review reran CI on a fresh clone and single benches on copies of the projec
    * - D11
      - CI took 2332 s on 8 cores and 6201 s confined to two, with the scan preamble's forced points holding about half of each whole-circuit run.
      - Medium
-     - D11FIX
-     - D11COVER
+     - The latched runs start from the power-on word or load without read-back, the whole-circuit benches come first in the configuration, each has its own time-out, and scripts/ci_estimate.py gives the two-core estimate from the job times. The forced points at every clk edge that the latched runs now need cost four times their run.
+     - Open. The CI run of commit dbe4a2d took 3764 s on 8 cores, with a two-core estimate of 11,524 s, listed as ci_time in signoff/pending with its attempts.
    * - D12
      - The fault table, pending rows, review rows C1, C7 and C10, the rail_power reason and the crossings note quoted stale or false figures, the logic model restarted a second start that the RTL merges, no table gave the read-back rule, and the flow times its own resynthesis.
      - Medium

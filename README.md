@@ -26,44 +26,47 @@ nikgic is a programmable switched-capacitor biquad for a wearable chip that reco
 
 ## Results
 
-Figures from the CI run of commit 15a1f64 (`signoff run` on signoff/nikgic.toml and signoff/f0bank.toml in `.ci/run`, 2026-12-23), with both f0 banks simulated from the drawn bank as Magic extracts it (capacitance only), every other block from its schematic (junction areas and estimated wire loads), and the synthesised logic as kit transistors. The kit's standard-cell netlists carry no junction areas, so the logic is simulated without them. The filter row is the whole circuit at f0 code 1, bandpass, Q code 1, with a 0.1 V step released by the sequencer and recorded on the test bus. The datasheet (doc/datasheet.md) gives every row at every corner with its margin and source.
+Figures from the CI run of commit dbe4a2d (`signoff run` on signoff/nikgic.toml and signoff/f0bank.toml in `.ci/run`, 2026-12-24), with both f0 banks simulated from the drawn bank as Magic extracts it (capacitance only), every other block from its schematic (junction areas and estimated wire loads), and the synthesised logic as kit transistors. The kit's standard-cell netlists carry no junction areas, so the logic is simulated without them. The filter bench runs two records side by side. f0, Q, vcm at release and the half-rate content come from the core with the control levels held at the converged setting (trap, reltol 1e-4), since at the default tolerance f0 moved by 0.67 % and Q by 7.7 % with the solver's step and method (design notes, Solver convergence). The release, the scan read-back, the ringing and the power come from the whole circuit with its logic at the default tolerance, with a 0.1 V step released by the sequencer at f0 code 1, bandpass, Q code 1. The datasheet (doc/datasheet.md) gives every row at every corner with its margin and source.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| f0 error, code 1, bandpass, Q = 4 | 2 % at tt, 3 % at corners | 0.03 % | 0.89 % | 0.77 % | met, extracted bank |
-| Q error at Q = 4 | 15 % | 0.46 % | 1.19 % | 1.79 % | met, extracted bank |
+| f0 error, code 1, bandpass, Q = 4 | 2 % at tt, 3 % at corners | 0.24 % | 0.90 % | 0.92 % | met, core record, extracted bank |
+| Q error at Q = 4 | 15 % | 2.07 % | 1.18 % | 1.42 % | met, core record, extracted bank |
+| release against the RTL, whole circuit | 0 periods | 0 | 4 | 0 | missed at ss_cold, whole circuit |
+| whole circuit rings at f0 and Q | 0 refused | 0 | 0 | 0 | met, whole circuit |
 | OTA phase margin, 40 cases a corner | 55 deg | 67.5 deg | 68.4 deg | 63.0 deg | met, extracted bank |
 | vcm follower margin, 20 cases a corner | 55 deg | 88.5 deg | 88.7 deg | 88.3 deg | met, extracted bank |
 | bias error 300 us into a 100 us ramp | 5 % | 0.0004 % | 0.0001 % | 0.0001 % | met |
-| total power, clock running | 20 uW at tt | 9.68 uW | | | met |
-| total power, stretch | 10 uW at tt | 9.68 uW | | | met |
-| input noise, 100 Hz to 2 kHz, lowpass, Q = 1 | 150 uVrms | 71.6 uV | 63.9 uV | 82.3 uV | met, model estimate |
-| THD at 500 mVpp, lowpass, stretch | -60 dB | -106 dB | -102 dB | -109 dB | met, model |
-| model against transistors, code-1 f0 | 1 % | 0.04 % | 0.09 % | 0.27 % | met, model and extracted bank |
+| total power, clock running | 20 uW at tt | 9.68 uW | | | met, whole circuit |
+| total power, stretch | 10 uW at tt | 9.68 uW | | | met, whole circuit |
+| input noise, 100 Hz to 2 kHz, lowpass, Q = 1 | 150 uVrms | 71.8 uV | 63.9 uV | 82.3 uV | met, model estimate |
+| THD at 500 mVpp, lowpass, stretch | -60 dB | -106 dB | -102 dB | -109 dB | met, model of the OTAs only |
+| model against transistors, code-1 f0 | 1 % | 0.24 % | 0.08 % | 0.15 % | met, model and core record |
 | f0 spread, one sigma, 20 seeds | 1 % | 0.045 % | | | met, model |
-| f0 error with three sigma of mismatch | 3 % | 1.02 % | | | met |
-| f0 error, lowpass, highpass, notch, bandpass at Q code 7 | 2 % at tt | 0.56 % | | | met, extracted bank |
-| Q error in the same four settings | 15 % at tt | 3.6 % | | | met, extracted bank |
-| settled level in the same four settings | 5 % at tt | 1.6 % | | | met, extracted bank |
-| vcm at release | 3 mV | -0.53 mV | -1.64 mV | 0.63 mV | met, extracted bank |
-| half-rate content of vB | 2 mV | 0.36 mV | 0.36 mV | 0.52 mV | met, extracted bank |
+| f0 error with three sigma of mismatch | 3 % | 1.06 % | | | met |
+| f0 error, lowpass, highpass, notch, bandpass at Q code 7 | 2 % at tt | 0.55 % | | | met, extracted bank |
+| Q error in the same four settings | 15 % at tt | 1.71 % | | | met, extracted bank |
+| settled level in the same four settings | 5 % at tt | 1.27 % | | | met, extracted bank |
+| vcm at release | 3 mV | -0.44 mV | -1.63 mV | 0.85 mV | met, core record |
+| half-rate content of vB | 2 mV | 0.36 mV | 0.37 mV | 0.35 mV | met, core record |
 | stray on a, code 1 | 15 fF at tt | 89.1 fF | | | missed, extracted bank |
 | stray on b less stray on c, code 1 | 5 fF at tt | 0.5 fF | | | met, extracted bank |
-| notch depth, deepest point | 30 dB at tt | 30.4 dB | | | met, extracted bank |
-| notch frequency against f0 | 2 % at tt | 6.9 % | | | missed, extracted bank |
-| rail detector threshold from its rail | 100 to 350 mV | 208 mV | 244 mV | 180 mV | met |
+| notch depth, deepest point | 30 dB at tt | 28.3 dB | | | missed, extracted bank |
+| notch frequency against f0 | 2 % at tt | 7.3 % | | | missed, extracted bank |
+| rail detector threshold from its rail | 100 to 350 mV | | | | met, 180 to 244 mV over the corners |
 | rail detector power | 100 nW at tt | 74 nW | | | met |
-| recovery from the latched state, bandpass | 1375 us | 1337 us | not latched | not reset | missed at ss_cold and ff_hot |
-| recovery in notch, highpass, lowpass | 1375 us at tt | 1462 us | | | missed in notch |
-| logic bench failures, reset unknowns | 0 | 0, 0 | | | met, RTL and netlist |
+| recovery from the latched state, bandpass | 1375 us | 1341 us | 1340 us | no latch | missed at ff_hot, whole circuit |
+| recovery in notch, highpass, lowpass | 1375 us at tt | 1341 us | | | met, whole circuit |
+| controller on transistors, release, load reset, trip, read-back | 0 periods, 0 bits | 0 | 0 | 0 | met, reltol 1e-5 |
+| logic bench failures, reset unknowns | 0 | 0, 0 | | | met, RTL, netlist and routed netlist |
 | logic flow violations, setup and hold slack | 0, 0 ns, 0 ns | 0, 3.90 ns, 0.153 ns | | | met, routed layout |
-| bank ratio error, codes 2 to 15 against code 1 | 0.2 % | 0.02 % | 0.02 % | 0.03 % | met, extracted bank alone |
+| bank ratio error, codes 2 to 15 against code 1 | 0.2 % | 0.03 % | | | met, extracted bank alone |
 
-The filter bench also reads the loaded scan word back through scan_out at every corner and fails on any wrong bit. The power at ss_cold and ff_hot is for reference only, since the limit holds at tt. The mismatch row runs at tt, where signoff seeds its samples. The bank row comes from signoff/f0bank.toml, which also passes the kit's DRC in KLayout and Magic's full rules, LVS and extraction of the drawn bank. The f0unit cell count is sized on Magic's extraction, which gives each unit cell about 2.9 fF more than its MIM model (doc/design_notes.md, Drawn f0 bank).
+The filter bench also reads the loaded scan word back through scan_out at every corner and fails on any wrong bit, and the controller bench reads it back at every corner at reltol 1e-5. The whole circuit at ss_cold releases four clock periods late because the solver flips a flop of the sequencer at the default tolerance. The controller bench, which runs the same logic at reltol 1e-5, and the latched bench, which forces time points at every clk edge, put every edge on the RTL's clock edge at every corner (design notes, Controller and Latched bench). At ff_hot no latch holds, since off pfets leak about 0.5 uA into b. The power at ss_cold and ff_hot is for reference only, since the limit holds at tt. The mismatch row runs at tt, where signoff seeds its samples. The bank row comes from signoff/f0bank.toml, which also passes the kit's DRC in KLayout and Magic's full rules, LVS and extraction of the drawn bank. The f0unit cell count is sized on Magic's extraction, which gives each unit cell about 2.9 fF more than its MIM model (doc/design_notes.md, Drawn f0 bank).
 
-The model (nikgic/model.py) is the charge balance of every clock phase over the core's capacitors, with its one-period map. Every parameter comes from block simulations that the model bench makes at the same corner, and its noise figure is an estimate from kT/C and the OTA and vcm densities of .noise. On the model the tester procedure at tt finds 131 of the 480 settings more than 2 % high in f0, in lowpass and notch at f0 codes 5 to 15 (datasheet, Test procedure).
+The model (nikgic/model.py) is the charge balance of every clock phase over the core's capacitors, with its one-period map. Every parameter comes from block simulations that the model bench makes at the same corner at the converged setting, and its noise figure is an estimate from kT/C and the OTA and vcm densities of .noise. The model's tester table in the datasheet was made before the block simulations moved to the converged setting and is not remade yet.
 
-Each block's shortest bench was also run at eight crossings of process, supply, temperature and passives with the drawn bank, before the work on the model and the logic, and every figure met its row (f0 error 1.15 %, Q error 5.5 % and OTA margin 62.0 deg at worst). The results are in doc/crossings.md, with an earlier miss at one crossing on the schematic whose cause is not found.
+Each block's shortest bench, the rail detector and the filter bench were also run at eight crossings of process, supply, temperature and passives on 2026-12-24 with the present logic (doc/crossings.md, `make crossings`). f0 and Q met their rows at every crossing (1.10 % and 3.0 % at worst), and the worst OTA margin was 62.0 deg. The whole circuit released four periods late at ss_cold_passives_low and dropped run early at ff_cold_high, both in the logic at the default tolerance.
 
 Rows not met and parts not built yet are listed, each with its figure or reason, in signoff/pending.
 
@@ -72,13 +75,13 @@ Rows not met and parts not built yet are listed, each with its figure or reason,
 Two commands set up and run the project on a fresh machine with the kit under PDK_ROOT:
 
 ```
-make filter    # installs the Python packages, synthesises the logic, draws the f0 bank and runs the filter bench at tt; prints f0_hz and q
-make test      # installs the Python packages, synthesises the logic and runs the unit tests
+make filter    # installs the Python packages, synthesises and routes the logic, draws the f0 bank and runs the filter bench at tt; prints f0_hz and q
+make test      # installs the Python packages, synthesises and routes the logic and runs the unit tests
 ```
 
-The project needs `signoff`, the sign-off command installed on the machine, together with ngspice, Yosys (with read_slang built in), Icarus Verilog for the logic bench, OpenROAD with the stock OpenROAD-flow-scripts under FLOW_HOME for the logic flow, Magic for the bank's drawing, KLayout for its picture, and the SKY130 kit. Only its last line SIGNOFF PASS is signed off. `.ci/run` installs the packages, builds from source, runs `make test`, draws the bank, runs `signoff run` on every configuration in signoff/ side by side, and prints signoff/pending. `make logic-flow` runs the controller through the stock flow into build/flow, and `make datasheet-plots` remakes the datasheet's plots and code table from the model bench at tt and the agreement bench at every corner.
+The project needs `signoff`, the sign-off command installed on the machine, together with ngspice, Yosys (with read_slang built in), Icarus Verilog for the logic bench, OpenROAD with the stock OpenROAD-flow-scripts under FLOW_HOME for the logic flow, Magic for the bank's drawing, KLayout for its picture, and the SKY130 kit. Only its last line SIGNOFF PASS is signed off. `.ci/run` installs the packages, builds from source, runs `make test`, draws the bank, runs `signoff run` on every configuration in signoff/ side by side, and prints signoff/pending. `make logic` synthesises the controller and runs it through the stock flow into build/flow, whose routed netlist the logic bench also simulates. `make convergence` runs the solver ladder of the design notes, `make crossings` the crossing runs of doc/crossings.md, and `make datasheet-plots` remakes the datasheet's plots and code table from the model bench at tt and the agreement bench at every corner.
 
-The last CI run, of commit 15a1f64 on 2026-12-23 in a fresh clone beside ../shared with an empty HOME on an 8-core machine, took 45 min 1 s (2701 s), against the aim of 30 minutes, with exit code 0. It ended SIGNOFF PASS for the bank and SIGNOFF OPEN for the filter, with every failing item on the pending list, and three of the four planted faults of the filter configuration caught (the fourth is listed). Two whole-circuit runs outside CI shared the machine during that run. The filter and latched benches take 12 to 25 minutes a corner with the 139-cell controller as transistors, so they set the critical path (pending row ci_time).
+The last CI run, of commit dbe4a2d on 2026-12-24 in a fresh clone beside ../shared with an empty HOME on an 8-core machine, took 62 min 44 s (3764 s), against the aim of 30 minutes, with exit code 0. It ended SIGNOFF PASS for the bank and SIGNOFF OPEN for the filter, with every failing item on the pending list, and three of the four planted faults of the filter configuration caught (the fourth is listed). scripts/ci_estimate.py reads the run folders of that run. Its 70 jobs took 22,899 s, the six latched runs 1905 to 2170 s each, the three filter runs 1381 to 1456 s and the three controller runs 797 to 1024 s. Scheduled longest first, they give 3000 s on 8 cores and 11,524 s (192 minutes) on two, over CI's 120-minute limit (pending item ci_time). The forced points at every clk edge, which keep the logic on its RTL, made each latched run about four times longer.
 
 ## Ports
 
@@ -131,7 +134,7 @@ After rst_n the shadow register holds bandpass, f0 code 1, Q code 1, with the te
 |---|---|
 | circuits | one block a file, SPICE subcircuits on the kit's devices |
 | rtl | scan register, decoder, sequencer and the controller top |
-| scripts | synthesis script, the netlister that writes build/controller.spice, the logic flow script with its configuration and constraints, the f0 bank's drawing script with its picture, and the datasheet's plot and table generators |
+| scripts | synthesis script, the netlister that writes build/controller.spice, the logic flow script with its configuration and constraints, the f0 bank's drawing script with its picture, the datasheet's plot and table generators, and the estimate of CI time from a run's job times |
 | benches | ngspice decks for the filter, the latched state, the topologies, the OTA loops, the vcm loop, the node strays, the notch, the element values, the bank, the bias start-up, the rail detector, the OTA and vcm, and the Icarus logic bench with its reference model |
 | nikgic | the charge-balance model, the block simulations that feed it, the model, agreement, mismatch and logic bench commands, the f0 and Q extractor and the post scripts |
 | tests | unit tests of the extractor, the model and the mismatch bench, records written by tests/cases/generate.py, and the planted faults |

@@ -19,7 +19,7 @@ nikgic is a programmable switched-capacitor biquad for a wearable chip that reco
 
 ## Scan word
 
-The word is 14 bits, shifted in most significant bit first. The shadow register loads on a rising scan_load while scan_clk is low. A rising scan_load while scan_clk is high loads nothing, and the next rising edge of scan_clk captures the status bit and the shadow register for read-back, status first on scan_out. A read-back never changes the loaded word. A load while the filter runs returns it to reset two to three clk periods later, where it stays until the next start.
+The word is 14 bits, shifted in most significant bit first. The shadow register loads on a rising scan_load while scan_clk is low. A rising scan_load while scan_clk is high loads nothing, and the next rising edge of scan_clk captures the status bit and the shadow register for read-back, status first on scan_out. scan_load must then fall while scan_clk is still high, since a fall with scan_clk low races the load gate. A read-back never changes the loaded word. A load while the filter runs returns it to reset two to three clk periods later, where it stays until the next start.
 
 | Bits | Field | Values |
 |---|---|---|
@@ -39,7 +39,7 @@ After rst_n the shadow register holds bandpass, f0 code 1, Q code 1, with the te
 | clk | 32 kHz, 31.25 us |
 | scan_clk | 1 MHz at most, as constrained in the logic flow |
 | scan_in to scan_clk | input delay of up to 50 ns after the falling edge of scan_clk |
-| start | any pulse length, since its edge sets a flop; starts less than four clk periods apart count as one |
+| start | any pulse length, since its edge sets a flop. A second start before the fourth rising clk edge after the first is merged with it |
 | reset after start | eight clk periods from the third clk edge after start, then run |
 | latch recovery | vA and vB at opposite rails for more than 32 times the f0 code clk periods start the same reset sequence |
 
@@ -47,24 +47,25 @@ The sequencer holds the filter in reset with a and the input at vcm, vA shorted 
 
 ## Results
 
-The figures come from the CI run of commit 15a1f64 on 2026-12-23, which gave the same values as that of commit bb3de01 (`signoff run` on signoff/nikgic.toml and signoff/f0bank.toml in `.ci/run`, a fresh clone with an empty HOME). Both f0 banks are simulated from Magic's extraction of the drawn bank, every other block from its schematic, and the logic as the kit's cell transistors. The document "nikgic results by row" gives every row with its limit, its figure at each corner, its margin, its bench and whether it comes from the model, the schematic or the extracted layout.
+The figures come from the CI run of commit dbe4a2d on 2026-12-24 (`signoff run` on signoff/nikgic.toml and signoff/f0bank.toml in `.ci/run`, a fresh clone with an empty HOME). Both f0 banks are simulated from Magic's extraction of the drawn bank, every other block from its schematic, and the logic as the kit's cell transistors. f0 and Q come from the core with the control levels held at trap, reltol 1e-4, a setting shown to agree with reltol 1e-5 (design notes, Solver convergence), and the power from the whole circuit. The document "nikgic results by row" gives every row with its limit, its figure at each corner, its margin, its bench and whether it comes from the model, the schematic or the extracted layout.
 
 | Row | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
-| f0 error, code 1, bandpass, Q = 4 | 2 % at tt, 3 % | 0.03 % | 0.89 % | 0.77 % | transistors, extracted bank |
-| f0 error with three sigma of mismatch | 3 % | 1.02 % | | | model spread on the corner figure |
-| Q error at Q = 4 | 15 % | 0.46 % | 1.19 % | 1.79 % | transistors, extracted bank |
+| f0 error, code 1, bandpass, Q = 4 | 2 % at tt, 3 % | 0.24 % | 0.90 % | 0.92 % | transistors, core record, extracted bank |
+| f0 error with three sigma of mismatch | 3 % | 1.06 % | | | model spread on the corner figure |
+| Q error at Q = 4 | 15 % | 2.07 % | 1.18 % | 1.42 % | transistors, core record, extracted bank |
 | OTA phase margin, worst of 40 cases | 55 deg | 67.5 deg | 68.4 deg | 63.0 deg | transistors, extracted bank |
-| total power | 20 uW at tt, 10 uW stretch | 9.68 uW | | | transistors, extracted bank |
-| input noise, 100 Hz to 2 kHz, lowpass, Q = 1 | 150 uVrms | 71.6 uV | 63.9 uV | 82.3 uV | model estimate |
+| total power | 20 uW at tt, 10 uW stretch | 9.68 uW | | | transistors, whole circuit |
+| input noise, 100 Hz to 2 kHz, lowpass, Q = 1 | 150 uVrms | 71.8 uV | 63.9 uV | 82.3 uV | model estimate |
 | THD at 500 mVpp, lowpass, Q = 1 | -60 dB stretch | -106 dB | -102 dB | -109 dB | model, OTAs only |
-| model against transistors, code-1 f0 | 1 % | 0.04 % | 0.09 % | 0.27 % | model and transistors |
+| model against transistors, code-1 f0 | 1 % | 0.24 % | 0.08 % | 0.15 % | model and transistors |
 | f0 spread, one sigma, 20 seeds | 1 % | 0.045 % | | | model with seeded capacitors and offsets |
-| recovery from the latched state, bandpass | 1375 us | 1337 us | not latched | not reset | transistors, extracted bank |
-| logic bench failures and reset unknowns | 0 | 0 and 0 | | | RTL and netlist in Icarus |
+| recovery from the latched state, bandpass | 1375 us | 1341 us | 1340 us | no latch | transistors, whole circuit |
+| controller release, load reset, trip and read-back against the RTL | 0 | 0 | 0 | 0 | transistors, buffers and controller |
+| logic bench failures and reset unknowns | 0 | 0 and 0 | | | RTL, netlist and routed netlist in Icarus |
 | logic routing violations, setup and hold slack | 0, 0 ns, 0 ns | 0, 3.90 ns, 0.153 ns | | | routed layout, slow and fast Liberty, 5 % derate |
 
-Rows not met are the node stray on a (89 fF against 15 fF), the notch frequency (6.9 % against 2 %), the latched-state recovery at ss_cold and ff_hot and in notch at tt (1462 us against 1375 us), and the planted fault of swapped OTA inputs, which the ota_loop bench now refuses at ss_cold instead of failing on a figure. Each stands in signoff/pending with its figure.
+Rows not met are the node stray on a (89 fF against 15 fF), the notch depth (28.3 dB against 30 dB) and frequency (7.3 % against 2 %), the whole circuit's release at ss_cold (four clock periods late in the solver, while the controller bench releases on time), the latched-state recovery at ff_hot, where no latch holds, and the planted fault of swapped OTA inputs, which the ota_loop bench refuses at ss_cold instead of failing on a figure. Each stands in signoff/pending with its figure. The tester table below was made on the model before its block simulations moved to the converged setting.
 
 ## Test procedure
 
@@ -104,4 +105,4 @@ Noise is an estimate from the model bench, since ngspice has no periodic noise a
 
 ## What the figures leave out
 
-The f0 banks are simulated from Magic's extraction of the drawn bank with capacitance only. Every other block is simulated from its schematic with junction areas and estimated wire loads, except the logic, whose kit cell netlists carry no junction areas. The model takes the bilinear elements' plate parasitics from an ac run, because the switched element bench moves more charge than the elements do in the filter, for a reason not yet found (design notes, Model). The transistor Q figures of the whole-circuit benches move by several percent with the solver's step (design notes, Model).
+The f0 banks are simulated from Magic's extraction of the drawn bank with capacitance only. Every other block is simulated from its schematic with junction areas and estimated wire loads, except the logic, whose kit cell netlists carry no junction areas. The model takes the bilinear elements' plate parasitics from an ac run, because the switched element bench moves more charge than the elements do in the filter, for a reason not yet found (design notes, Model). Every transient figure of f0, Q, level and depth comes from a setting shown to agree with reltol 1e-5 (design notes, Solver convergence). The whole circuit with its logic runs at the default tolerance, where the solver can flip a flop of the logic, so it gives the release, the read-back, the ringing and the power, and f0 and Q come from the core with the control levels held.

@@ -5,38 +5,44 @@ the datasheet. A blank corner is one that the row does not hold. A negative marg
 
 | Row | Limit | tt | ss_cold | ff_hot | Margin | Bench | From |
 |---|---|---|---|---|---|---|---|
-| f0_error_typ | at most 2 % | 0.03348 |  |  | 1.967 | filter | transistors, banks from the extracted layout |
-| f0_error_corners | at most 3 % | 0.03348 | 0.8867 | 0.7704 | 2.113 | filter | transistors, banks from the extracted layout |
+| f0_error_typ | at most 2 % | 0.2404 |  |  | 1.76 | filter | transistors, banks from the extracted layout |
+| f0_error_corners | at most 3 % | 0.2404 | 0.9006 | 0.9223 | 2.078 | filter | transistors, banks from the extracted layout |
 | f0_mismatch_sigma | at most 1 % | 0.04497 |  |  | 0.955 | mismatch | model, seeded capacitors and offsets |
-| q_error | at most 15 % | 0.4649 | 1.185 | 1.791 | 13.21 | filter | transistors, banks from the extracted layout |
+| q_error | at most 15 % | 2.066 | 1.175 | 1.415 | 12.93 | filter | transistors, banks from the extracted layout |
 | ota_phase_margin | at least 55 deg | 67.47 | 68.36 | 62.98 | 7.977 | ota_loop | transistors, banks from the extracted layout |
 | bias_startup | at most 5 % | 0.0004062 | 0.0001057 | 8.225e-05 | 5 | bias_startup | transistors, schematic |
 | power | at most 20 uW | 9.683 |  |  | 10.32 | filter | transistors, banks from the extracted layout |
-| power_stretch (stretch) | at most 10 uW | 9.683 |  |  | 0.3169 | filter | transistors, banks from the extracted layout |
-| noise | at most 150 uV | 71.59 | 63.92 | 82.29 | 67.71 | model | model |
+| power_stretch (stretch) | at most 10 uW | 9.683 |  |  | 0.317 | filter | transistors, banks from the extracted layout |
+| noise | at most 150 uV | 71.79 | 63.94 | 82.3 | 67.7 | model | model |
 | thd_stretch (stretch) | at most -60 dB | -106.1 | -101.5 | -109.1 | 41.5 | model | model |
-| model_agreement | at most 1 % | 0.03764 | 0.09227 | 0.2674 | 0.7326 | agreement | model against transistors |
+| model_agreement | at most 1 % | 0.2372 | 0.0797 | 0.1495 | 0.7628 | agreement | model against transistors |
 | logic_failures | at most 0 | 0 |  |  | 0 | logic_bench | RTL and netlist in Icarus |
 | logic_reset_unknowns | at most 0 | 0 |  |  | 0 | logic_bench | RTL and netlist in Icarus |
 | logic_route_violations | at most 0 | 0 |  |  | 0 | logic_flow | routed layout, slow and fast Liberty |
 | logic_setup_slack | at least 0 ns | 3.9 |  |  | 3.9 | logic_flow | routed layout, slow and fast Liberty |
 | logic_hold_slack | at least 0 ns | 0.153 |  |  | 0.153 | logic_flow | routed layout, slow and fast Liberty |
-| topologies_f0_error | at most 2 % | 0.5614 |  |  | 1.439 | topologies | transistors, banks from the extracted layout |
-| topologies_q_error | at most 15 % | 3.608 |  |  | 11.39 | topologies | transistors, banks from the extracted layout |
-| topologies_level_error | at most 5 % | 1.569 |  |  | 3.431 | topologies | transistors, banks from the extracted layout |
-| vcm_release_error | -3 to 3 mV | -0.5285 | -1.644 | 0.632 | 1.356 | filter | transistors, banks from the extracted layout |
-| halfrate_vb | at most 2 mV | 0.3576 | 0.3632 | 0.5176 | 1.482 | filter | transistors, banks from the extracted layout |
+| filter_release | 0 to 0 periods | 0 | 4 | 0 | -4 | filter | transistors, banks from the extracted layout |
+| filter_ringing | at most 0 | 0 | 0 | 0 | 0 | filter | transistors, banks from the extracted layout |
+| topologies_f0_error | at most 2 % | 0.5478 |  |  | 1.452 | topologies | transistors, banks from the extracted layout |
+| topologies_q_error | at most 15 % | 1.706 |  |  | 13.29 | topologies | transistors, banks from the extracted layout |
+| topologies_level_error | at most 5 % | 1.27 |  |  | 3.73 | topologies | transistors, banks from the extracted layout |
+| vcm_release_error | -3 to 3 mV | -0.4384 | -1.632 | 0.8539 | 1.368 | filter | transistors, banks from the extracted layout |
+| halfrate_vb | at most 2 mV | 0.3617 | 0.3694 | 0.3485 | 1.631 | filter | transistors, banks from the extracted layout |
 | vcm_phase_margin | at least 55 deg | 88.48 | 88.69 | 88.3 | 33.3 | vcm_loop | transistors, banks from the extracted layout |
 | stray_a | at most 15 fF | 89.14 |  |  | -74.14 | strays | transistors, banks from the extracted layout |
 | stray_b_minus_c | -5 to 5 fF | 0.5028 |  |  | 4.497 | strays | transistors, banks from the extracted layout |
-| notch_depth | at least 30 dB | 30.4 |  |  | 0.4 | notch | transistors, banks from the extracted layout |
-| notch_frequency_error | at most 2 % | 6.947 |  |  | -4.947 | notch | transistors, banks from the extracted layout |
+| notch_depth | at least 30 dB | 28.28 |  |  | -1.72 | notch | transistors, banks from the extracted layout |
+| notch_frequency_error | at most 2 % | 7.293 |  |  | -5.293 | notch | transistors, banks from the extracted layout |
 | rail_threshold | 100 to 350 mV | 207.5 | 243.5 | 179.5 | 79.5 | railsense | transistors, schematic |
 | rail_levels | at most 0 | 0 | 0 | 0 | 0 | railsense | transistors, schematic |
 | rail_power | at most 100 nW | 74.06 |  |  | 25.94 | railsense | transistors, schematic |
 | rail_input_capacitance | at most 5 fF | 2.819 | 3.172 | 2.662 | 1.828 | railsense | transistors, schematic |
 | latched_recovery | at most 1375 us | | | | | latched | no value at some corner, listed as open |
-| latched_recovery_topologies | at most 1375 us | 1462 |  |  | -86.95 | latched | transistors, banks from the extracted layout |
-| latched_check | at most 0 | | | | | latched | no value at some corner, listed as open |
+| latched_recovery_topologies | at most 1375 us | 1341 |  |  | 34.21 | latched | transistors, banks from the extracted layout |
+| latched_check | at most 0 | 0 | 0 | 1 | -1 | latched | transistors, banks from the extracted layout |
 | latched_check_topologies | at most 0 | 0 |  |  | 0 | latched | transistors, banks from the extracted layout |
+| controller_release | 0 to 0 periods | 0 | 0 | 0 | 0 | controller | transistors, banks from the extracted layout |
+| controller_load_reset | 0 to 0 periods | 0 | 0 | 0 | 0 | controller | transistors, banks from the extracted layout |
+| controller_trip | 0 to 0 periods | 0 | 0 | 0 | 0 | controller | transistors, banks from the extracted layout |
+| controller_readback | 0 to 0 | 0 | 0 | 0 | 0 | controller | transistors, banks from the extracted layout |
 | ratio_error | at most 0.2 % | 0.02338 | 0.0202 | 0.02724 | 0.1728 | f0bank | extracted layout |

@@ -146,6 +146,14 @@ The logic bench's reference model restarted the reset sequence for a second star
 
 OpenROAD resynthesises the netlist that it places and times, so its slack belongs to the routed netlist (6_final.v), not to the Yosys netlist of the whole-circuit runs. The logic bench now simulates both, and make logic builds the routed one.
 
+## Latched bench
+
+The latched bench applied its upset at a fixed 0.5 ms, which at ss_cold came before the late release, and it counted a latch the moment vA and vB reached the rails. At ff_hot the filter then rang back by itself. There the off lvt pfets of b's reset switch and of the lowpass trim selector leak about 0.53 uA from vA into b (0.27 and 0.26 uA at the operating point) against the few nA that Y4 draws back, so a latch with b at vss does not hold. With b at vdd the filter stays with vA at vss, but the same reset switch leaks from vB into c, OTA B stays linear with b and c near 1.7 V, and vB holds 1.83 V in mid half period, 0.15 V below vdd and outside the 0.1 V of the row. No latch holds at ff_hot with either polarity, so latched_recovery and latched_check stay open there.
+
+The upset now pulls b to vdd for four clock periods from two periods after run rises, timed by an integrator of run so that it follows a late release. A latch counts only if vA and vB still sit at opposite rails in both halves of the clock period that starts two periods after the upset ends, sampled in mid half period because each phase edge kicks vA by up to 0.12 V for a few ns. A run with no latch fails. Bandpass starts from the power-on word with no scan, and the other topologies load their word without read-back and check all 19 decoder outputs against it.
+
+Without forced points at clk the whole circuit left its RTL in the solver, as the controller bench found. At the default tolerance it reset a held latch two periods late at tt (1403 us against 1375 us) and released four periods late at ss_cold. At reltol 1e-4 it released three periods early at tt and never reset the latch. The bench therefore forces a time point every 50 ps from 3 to 11 ns after every clk rise, at the default tolerance, and every event then falls on the RTL's clock edge at tt, ss_cold and ff_hot. A run then takes 1580 to 1730 CPU seconds against 390 to 480 without the points. The filter bench does not carry these points, so its release at ss_cold stays four periods late (filter_release in signoff/pending).
+
 ## Logic flow
 
 With the load-enable latch, OpenSTA reports exactly zero setup slack at the latch's D, since the latch borrows time, and the flow's own worst setup reads 0.00 for that reason. The figure script leaves out a latch end only when its slack is exactly zero, because the path from the latch's output carries the borrowed time.
