@@ -88,6 +88,12 @@ def transistor_record(folder, header, netlist, vdd, solver=CONVERGED, label="cor
     return time, record, release, step
 
 
+def core_fit(time, record, release):
+    """f0 and Q of the core record's test bus, timed from the release."""
+    return extract(time, record["testbus"], release, model.design_f0(F0_CODE), model.design_q(Q_CODE),
+                   clock_hz=model.CLOCK_HZ, phase_origin=release)
+
+
 def model_record(corner, step):
     values = corner.values("bandpass", F0_CODE, Q_CODE)
     halves = int(np.ceil(2 * RECORD_PERIODS * model.CLOCK_HZ / model.design_f0(F0_CODE)))
@@ -105,7 +111,7 @@ def main():
 
     time, record, release, step = transistor_record(folder, header, netlist, vdd)
     f0_nominal, q_nominal = model.design_f0(F0_CODE), model.design_q(Q_CODE)
-    transistors = extract(time, record["testbus"], release, f0_nominal, q_nominal, clock_hz=model.CLOCK_HZ, phase_origin=release)
+    transistors = core_fit(time, record, release)
 
     corner = Corner(folder, header, netlist, temperature)
     time, value = model_record(corner, step)

@@ -5,9 +5,9 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from nikgic import model
-from nikgic.agreement import F0_CODE, Q_CODE, transistor_record
+from nikgic.agreement import F0_CODE, core_fit, transistor_record
 from nikgic.blocks import BlockError
-from nikgic.extractor import ExtractionError, extract
+from nikgic.extractor import ExtractionError
 from nikgic.solver import CONVERGED, Solver
 
 # reltol 1e-5 also tightens vntol, so that the tightest rung is tighter in every tolerance
@@ -28,8 +28,7 @@ def measure(folder, header, netlist, vdd, solver):
     before = children_cpu()
     time, record, release, _ = transistor_record(folder, header, netlist, vdd, solver)
     cpu = children_cpu() - before
-    result = extract(time, record["testbus"], release, model.design_f0(F0_CODE), model.design_q(Q_CODE),
-                     clock_hz=model.CLOCK_HZ, phase_origin=release)
+    result = core_fit(time, record, release)
     return result.f0_hz, result.q, cpu
 
 

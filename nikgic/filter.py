@@ -6,8 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from nikgic import model
-from nikgic.agreement import F0_CODE, Q_CODE, transistor_record
+from nikgic.agreement import core_fit, transistor_record
 from nikgic.blocks import BlockError, run
 from nikgic.extractor import ExtractionError, extract
 from nikgic.records import CLOCK_HZ, F0_DESIGN_HZ, Q_DESIGN, half_rate_mv, read_record, release_time
@@ -63,8 +62,7 @@ def main():
     # core at the converged setting
     print(f"vcm_release_error_mv = {1e3 * (np.interp(release, time, record['vcm']) - vdd / 2):.4g}", flush=True)
     print(f"halfrate_vb_mv = {half_rate_mv(time, record['vb'], release, time[-1]):.4g}", flush=True)
-    result = extract(time, record["testbus"], release, model.design_f0(F0_CODE), model.design_q(Q_CODE),
-                     clock_hz=CLOCK_HZ, phase_origin=release)
+    result = core_fit(time, record, release)
     print(f"f0_hz = {result.f0_hz:.6g}")
     print(f"q = {result.q:.6g}")
     print(f"f0_error_pct = {100 * abs(result.f0_hz / F0_DESIGN_HZ - 1):.4g}")
