@@ -12,8 +12,8 @@ ROUTED := build/flow/results/sky130hd/controller/base/6_final.v
 
 all: logic
 
-# the synthesised netlist for the whole-circuit benches, and the routed one the logic bench also simulates
-logic: build/controller.spice $(ROUTED)
+# the synthesised netlist for the whole-circuit benches, the RTL for d_cosim, and the routed netlist that the logic bench also simulates
+logic: build/controller.spice build/controller_cosim.vvp $(ROUTED)
 
 build/controller.json: $(RTL) scripts/synthesize.tcl $(LIBERTY)
 	mkdir -p build
@@ -21,6 +21,11 @@ build/controller.json: $(RTL) scripts/synthesize.tcl $(LIBERTY)
 
 build/controller.spice: build/controller.json scripts/netlist_spice.py
 	$(PYTHON) scripts/netlist_spice.py build/controller.json rtl/controller.sv $@
+
+# the RTL for the benches that run it in ngspice's d_cosim
+build/controller_cosim.vvp: $(RTL) benches/logic/controller_cosim.sv
+	mkdir -p build
+	iverilog -g2012 -s controller_cosim -o $@ benches/logic/controller_cosim.sv $(RTL)
 
 # the controller through the stock OpenROAD flow into build/flow, about 2 minutes
 logic-flow: $(ROUTED)

@@ -94,7 +94,7 @@ ctestbus testbus 0 10p
 * bypass is left off because it corrupted a shadow flop of the scan register in this run.
 .options klu rshunt=1e12
 
-.save v(testbus) v(xdut.vb) v(xdut.vcm) v(xdut.run) v(vdd) i(vdd) v(scan_out)
+.save v(testbus) v(xdut.xanalog.vb) v(xdut.xanalog.vcm) v(xdut.run) v(vdd) i(vdd) v(scan_out)
 .control
 tran $&timestep 2.7m 0 $&timestep
 let failed = 0
@@ -137,7 +137,7 @@ if level = 1e99
 end
 let power_uw = -supply*level*1e6
 print power_uw
-wrdata record.dat v(testbus) v(xdut.vb) v(xdut.vcm) v(xdut.run)
+wrdata record.dat v(testbus) v(xdut.xanalog.vb) v(xdut.xanalog.vcm) v(xdut.run)
 if failed > 0
   quit 1
 end

@@ -1,6 +1,7 @@
 nikgic recovery from the latched state, code 1, q code 1
 .include ../circuits/nikgic.spice
 .include ../circuits/gic.spice
+.include controller_cosim.spice
 
 .param fs=32k
 .param step=0.1
@@ -26,7 +27,15 @@ nikgic recovery from the latched state, code 1, q code 1
 .csparam topology_low={topology_low}
 
 vdd vdd 0 {vdd}
-xdut vin vout testbus clk rst_n scan_clk scan_in scan_load start scan_out vdd 0 nikgic
+* The controller is its RTL in Icarus, which keeps every clock event on the RTL's edge at no cost in
+* time points. The controller bench holds the synthesised controller to the same timing at every corner.
+xdut vin vout testbus clk rst_n scan_clk scan_in scan_load start clock reset_n shift_clock shift_in shift_load
++ start_core va_high va_low vb_high vb_low run reset lowpass highpass bandpass notch_bandpass notch_highpass
++ notch_lowpass cn f0_0 f0_1 f0_2 f0_3 q_0 q_1 q_2 sel_vout sel_va sel_vb sel_vcm sel_monitor vdd 0 nikgic_analog
+xcontrol clock reset_n shift_clock shift_in shift_load start_core va_high va_low vb_high vb_low scan_out run reset
++ lowpass highpass bandpass notch_bandpass notch_highpass notch_lowpass cn f0_0 f0_1 f0_2 f0_3 q_0 q_1 q_2 sel_vout
++ sel_va sel_vb sel_vcm sel_monitor vdd 0 controller_cosim
+.model controller_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/controller_cosim.vvp"]
 
 * signal held above vcm, the sequencer's input switch makes the step
 vsource source 0 {vdd/2+step}
@@ -60,29 +69,6 @@ rload loadsource scan_load 1k
 cload scan_load 0 2p
 cscanout scan_out 0 2p
 
-* Across a buffered scan edge the solver's steps of 1 to 3 ns let flops of the scan register pass a
-* bit through two stages. These sources force a time point every 50 ps from 3 to 11 ns after each
-* scan_clk rise and each scan_load edge, and lie past the record when nothing is shifted.
-.subckt points gnd t=0
-vpoints p gnd pulse(0 1 {t+3n} 50p 50p 50p 200p 40)
-.ends points
-xpoints11 0 points t={11u+(1-scan)}
-xpoints13 0 points t={13u+(1-scan)}
-xpoints15 0 points t={15u+(1-scan)}
-xpoints17 0 points t={17u+(1-scan)}
-xpoints19 0 points t={19u+(1-scan)}
-xpoints21 0 points t={21u+(1-scan)}
-xpoints23 0 points t={23u+(1-scan)}
-xpoints25 0 points t={25u+(1-scan)}
-xpoints27 0 points t={27u+(1-scan)}
-xpoints29 0 points t={29u+(1-scan)}
-xpoints31 0 points t={31u+(1-scan)}
-xpoints33 0 points t={33u+(1-scan)}
-xpoints35 0 points t={35u+(1-scan)}
-xpoints37 0 points t={37u+(1-scan)}
-xpoints38_5 0 points t={38.5u+(1-scan)}
-xpoints39_5 0 points t={39.5u+(1-scan)}
-
 * The upset. A kit pfet holds node b at vdd for four clock periods, from two clock periods after
 * run rises, and leaves va at vss and vb at vdd. With rail=0 a kit nfet holds b at vss instead,
 * which does not latch at ff_hot, since the off lvt pfets of the reset switch and the trim selector
@@ -90,7 +76,7 @@ xpoints39_5 0 points t={39.5u+(1-scan)}
 * The upset is timed on the running time, run's charge into a capacitor at 1 V a ms, so it follows
 * the release at every corner and does not come again after the reset.
 .param rail=1
-grunning 0 running xdut.run 0 {1e-9/vdd}
+grunning 0 running run 0 {1e-9/vdd}
 crunning running 0 1p
 bupset upset 0 v=min(max((v(running)*1e-3 - {upset_delay})*1e7, 0), 1)*min(max(({upset_delay+upset_length} - v(running)*1e-3)*1e7, 0), 1)
 bupsethigh upset_high 0 v={vdd}*(1 - {rail}*v(upset))
@@ -98,39 +84,20 @@ bupsetlow upset_low 0 v={vdd*(1-rail)}*v(upset)
 xupsethigh xdut.b upset_high vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xupsetlow xdut.b upset_low 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* Without forced points at clk the sequencer left its RTL in the solver. At tt it reset a held latch
-* two clock periods late, and at ss_cold it released the filter four periods late and reset eight late.
-* This source forces a time point every 50 ps from 3 to 11 ns after every clk rise, as the points above
-* do for the scan edges. It makes each run about four times slower.
-vclkpoints clkpoints 0 pwl(0 0
-+ 3.00n 0 3.05n 1 3.10n 1 3.15n 0 3.20n 0 3.25n 1 3.30n 1 3.35n 0 3.40n 0 3.45n 1 3.50n 1 3.55n 0 3.60n 0 3.65n 1 3.70n 1 3.75n 0 3.80n 0 3.85n 1 3.90n 1 3.95n 0
-+ 4.00n 0 4.05n 1 4.10n 1 4.15n 0 4.20n 0 4.25n 1 4.30n 1 4.35n 0 4.40n 0 4.45n 1 4.50n 1 4.55n 0 4.60n 0 4.65n 1 4.70n 1 4.75n 0 4.80n 0 4.85n 1 4.90n 1 4.95n 0
-+ 5.00n 0 5.05n 1 5.10n 1 5.15n 0 5.20n 0 5.25n 1 5.30n 1 5.35n 0 5.40n 0 5.45n 1 5.50n 1 5.55n 0 5.60n 0 5.65n 1 5.70n 1 5.75n 0 5.80n 0 5.85n 1 5.90n 1 5.95n 0
-+ 6.00n 0 6.05n 1 6.10n 1 6.15n 0 6.20n 0 6.25n 1 6.30n 1 6.35n 0 6.40n 0 6.45n 1 6.50n 1 6.55n 0 6.60n 0 6.65n 1 6.70n 1 6.75n 0 6.80n 0 6.85n 1 6.90n 1 6.95n 0
-+ 7.00n 0 7.05n 1 7.10n 1 7.15n 0 7.20n 0 7.25n 1 7.30n 1 7.35n 0 7.40n 0 7.45n 1 7.50n 1 7.55n 0 7.60n 0 7.65n 1 7.70n 1 7.75n 0 7.80n 0 7.85n 1 7.90n 1 7.95n 0
-+ 8.00n 0 8.05n 1 8.10n 1 8.15n 0 8.20n 0 8.25n 1 8.30n 1 8.35n 0 8.40n 0 8.45n 1 8.50n 1 8.55n 0 8.60n 0 8.65n 1 8.70n 1 8.75n 0 8.80n 0 8.85n 1 8.90n 1 8.95n 0
-+ 9.00n 0 9.05n 1 9.10n 1 9.15n 0 9.20n 0 9.25n 1 9.30n 1 9.35n 0 9.40n 0 9.45n 1 9.50n 1 9.55n 0 9.60n 0 9.65n 1 9.70n 1 9.75n 0 9.80n 0 9.85n 1 9.90n 1 9.95n 0
-+ 10.00n 0 10.05n 1 10.10n 1 10.15n 0 10.20n 0 10.25n 1 10.30n 1 10.35n 0 10.40n 0 10.45n 1 10.50n 1 10.55n 0 10.60n 0 10.65n 1 10.70n 1 10.75n 0 10.80n 0 10.85n 1 10.90n 1 10.95n 0
-+ {1/fs} 0) r=0
-
 * loads, output pin and tester pad
 cvout vout 0 2p
 ctestbus testbus 0 10p
 
 * klu makes the run twice as fast, and the shunt gives the series mim nodes of the q bank a dc path.
-* bypass is left off because it corrupted a shadow flop of the scan register in the filter bench.
-* reltol stays at its default. With the clk points the release, the reset and the second run fall on
-* the RTL's clock edges at tt, ss_cold and ff_hot. At 1e-4 the controller's transistor netlist loaded a
-* wrong scan word with the scan points too, and without the clk points it released the filter three
-* clock periods early and never reset a held latch.
-.options klu rshunt=1e12 method=trap
+* trap at reltol 1e-4 is the converged setting of the core record.
+.options klu rshunt=1e12 method=trap reltol=1e-4
 
-.save v(xdut.va) v(xdut.vb) v(xdut.run) v(upset)
-.save v(xdut.va_high) v(xdut.va_low) v(xdut.vb_high) v(xdut.vb_low)
-.save v(xdut.lowpass) v(xdut.highpass) v(xdut.bandpass) v(xdut.notch_bandpass) v(xdut.notch_highpass)
-.save v(xdut.notch_lowpass) v(xdut.cn) v(xdut.f0_0) v(xdut.f0_1) v(xdut.f0_2) v(xdut.f0_3)
-.save v(xdut.q_0) v(xdut.q_1) v(xdut.q_2) v(xdut.sel_vout) v(xdut.sel_va) v(xdut.sel_vb) v(xdut.sel_vcm)
-.save v(xdut.sel_monitor)
+.save v(xdut.va) v(xdut.vb) v(run) v(upset)
+.save v(va_high) v(va_low) v(vb_high) v(vb_low)
+.save v(lowpass) v(highpass) v(bandpass) v(notch_bandpass) v(notch_highpass)
+.save v(notch_lowpass) v(cn) v(f0_0) v(f0_1) v(f0_2) v(f0_3)
+.save v(q_0) v(q_1) v(q_2) v(sel_vout) v(sel_va) v(sel_vb) v(sel_vcm)
+.save v(sel_monitor)
 .control
 tran $&timestep $&record 0 $&timestep
 rusage trantime tranpoints
@@ -155,22 +122,23 @@ if failed gt 0
 end
 
 * decoder levels at the upset against the word
-let notch = (1 - topology_high)*(1 - topology_low)
-let highpass = (1 - topology_high)*topology_low
-let bandpass = topology_high*(1 - topology_low)
-let lowpass = topology_high*topology_low
+* named apart from the decoder's nets, which are vectors of this plot
+let word_notch = (1 - topology_high)*(1 - topology_low)
+let word_highpass = (1 - topology_high)*topology_low
+let word_bandpass = topology_high*(1 - topology_low)
+let word_lowpass = topology_high*topology_low
 compose level values 0 0 0 0 0 0 0 1 0 0 0 1 0 0 0 0 0 0 0
-let level[0] = lowpass
-let level[1] = highpass
-let level[2] = bandpass
-let level[3] = notch + bandpass
-let level[4] = notch + highpass
-let level[5] = notch + lowpass
-let level[6] = 1 - lowpass
+let level[0] = word_lowpass
+let level[1] = word_highpass
+let level[2] = word_bandpass
+let level[3] = word_notch + word_bandpass
+let level[4] = word_notch + word_highpass
+let level[5] = word_notch + word_lowpass
+let level[6] = 1 - word_lowpass
 let bit = 0
 foreach net lowpass highpass bandpass notch_bandpass notch_highpass notch_lowpass cn f0_0 f0_1 f0_2 f0_3 q_0 q_1 q_2 sel_vout sel_va sel_vb sel_vcm sel_monitor
   let decoded = -1
-  meas tran decoded find v(xdut.$net) at=$&upset_start
+  meas tran decoded find v($net) at=$&upset_start
   if decoded lt -0.5
     echo measure decoded $net failed
     let failed = failed + 1
@@ -184,7 +152,7 @@ foreach net lowpass highpass bandpass notch_bandpass notch_highpass notch_lowpas
 end
 
 let running = -1
-meas tran running find v(xdut.run) at=$&upset_start
+meas tran running find v(run) at=$&upset_start
 if running lt -0.5
   echo measure running failed
   let failed = failed + 1
@@ -228,20 +196,20 @@ if holding lt 0.5
   meas tran vb_first find v(xdut.vb) at=$&first_half
   meas tran va_second find v(xdut.va) at=$&second_half
   meas tran vb_second find v(xdut.vb) at=$&second_half
-  meas tran reset_unlatched when v(xdut.run)=$&halfsupply fall=1 from=$&upset_start
+  meas tran reset_unlatched when v(run)=$&halfsupply fall=1 from=$&upset_start
 else
   meas tran latch_start when latched=0.5 rise=1 from=$&upset_start
   if latch_start lt 0
     echo measure latch_start failed
     let failed = failed + 1
   else
-    meas tran run_fall when v(xdut.run)=$&halfsupply fall=1 from=$&latch_start
+    meas tran run_fall when v(run)=$&halfsupply fall=1 from=$&latch_start
   end
   if run_fall lt 0
     echo the sequencer did not reset the latched filter
     let latched_check_errors = latched_check_errors + 1
   else
-    meas tran run_rise when v(xdut.run)=$&halfsupply rise=1 from=$&run_fall
+    meas tran run_rise when v(run)=$&halfsupply rise=1 from=$&run_fall
 
     * held from the check to the reset in every half period, and not reset before two periods of f0
     let before_reset = run_fall - 5e-6
@@ -285,7 +253,7 @@ if holding gt 0.5
     let va_end = -1
     let vb_end = -1
     let relatched = -1
-    meas tran run_end find v(xdut.run) at=$&end_time
+    meas tran run_end find v(run) at=$&end_time
     meas tran va_end find v(xdut.va) at=$&end_time
     meas tran vb_end find v(xdut.vb) at=$&end_time
     meas tran relatched max latched from=$&run_rise to=$&record
@@ -318,7 +286,7 @@ if holding gt 0.5
   end
 end
 print latched_check_errors
-wrdata record.dat v(xdut.va) v(xdut.vb) v(xdut.run) v(upset) v(xdut.va_high) v(xdut.va_low) v(xdut.vb_high) v(xdut.vb_low)
+wrdata record.dat v(xdut.va) v(xdut.vb) v(run) v(upset) v(va_high) v(va_low) v(vb_high) v(vb_low)
 if failed gt 0
   quit 1
 end

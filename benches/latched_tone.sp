@@ -95,7 +95,7 @@ ctestbus testbus 0 10p
 * bypass is left off because it corrupted a shadow flop of the scan register in the filter bench.
 .options klu rshunt=1e12
 
-.save v(xdut.va) v(xdut.vb) v(xdut.run) v(scan_out) v(xdut.va_high) v(xdut.va_low) v(xdut.vb_high) v(xdut.vb_low)
+.save v(xdut.xanalog.va) v(xdut.xanalog.vb) v(xdut.run) v(scan_out) v(xdut.va_high) v(xdut.va_low) v(xdut.vb_high) v(xdut.vb_low)
 .control
 tran $&timestep $&record 0 $&timestep
 let failed = 0
@@ -180,10 +180,10 @@ end
 let tone_latch_spell_periods = longest/period
 let tone_va_high = -1
 let tone_va_low = -1
-meas tran tone_va_high max v(xdut.va) from=$&first_rise to=$&record
-meas tran tone_va_low min v(xdut.va) from=$&first_rise to=$&record
+meas tran tone_va_high max v(xdut.xanalog.va) from=$&first_rise to=$&record
+meas tran tone_va_low min v(xdut.xanalog.va) from=$&first_rise to=$&record
 print tone_latch_spell_periods tone_va_high tone_va_low
-wrdata record.dat v(xdut.va) v(xdut.vb) v(xdut.run)
+wrdata record.dat v(xdut.xanalog.va) v(xdut.xanalog.vb) v(xdut.run)
 if failed gt 0
   quit 1
 end
