@@ -79,7 +79,7 @@ make filter    # installs the Python packages, synthesises and routes the logic,
 make test      # installs the Python packages, synthesises and routes the logic and runs the unit tests
 ```
 
-The project needs `signoff`, the sign-off command installed on the machine, together with ngspice, Yosys (with read_slang built in), Icarus Verilog for the logic bench, OpenROAD with the stock OpenROAD-flow-scripts under FLOW_HOME for the logic flow, Magic for the bank's drawing, KLayout for its picture, and the SKY130 kit. Only its last line SIGNOFF PASS is signed off. `.ci/run` installs the packages, builds from source, runs `make test`, draws the bank, runs `signoff run` on every configuration in signoff/ side by side, and prints signoff/pending. `make logic` synthesises the controller and runs it through the stock flow into build/flow, whose routed netlist the logic bench also simulates. `make convergence` runs the solver ladder of the design notes, `make crossings` the crossing runs of doc/crossings.md, and `make datasheet-plots` remakes the datasheet's plots and code table from the model bench at tt and the agreement bench at every corner.
+The project needs `signoff`, the sign-off command installed on the machine, together with ngspice, Yosys (with read_slang built in), Icarus Verilog for the logic bench and, through ngspice's d_cosim (ivlng), for the latched bench's controller, OpenROAD with the stock OpenROAD-flow-scripts under FLOW_HOME for the logic flow, Magic for the bank's drawing, KLayout for its picture, and the SKY130 kit. Only its last line SIGNOFF PASS is signed off. `.ci/run` installs the packages, builds from source, runs `make test`, draws the bank, runs `signoff run` on every configuration in signoff/ side by side, and prints signoff/pending. `make logic` synthesises the controller and runs it through the stock flow into build/flow, whose routed netlist the logic bench also simulates. `make convergence` runs the solver ladder of the design notes, `make crossings` the crossing runs of doc/crossings.md, and `make datasheet-plots` remakes the datasheet's plots and code table from the model bench at tt and the agreement bench at every corner.
 
 The last CI run, of commit dbe4a2d on 2026-12-24 in a fresh clone beside ../shared with an empty HOME on an 8-core machine, took 62 min 44 s (3764 s), against the aim of 30 minutes, with exit code 0. It ended SIGNOFF PASS for the bank and SIGNOFF OPEN for the filter, with every failing item on the pending list, and three of the four planted faults of the filter configuration caught (the fourth is listed). scripts/ci_estimate.py reads the run folders of that run. Its 70 jobs took 22,899 s, the six latched runs 1905 to 2170 s each, the three filter runs 1381 to 1456 s and the three controller runs 797 to 1024 s. Scheduled longest first, they give 3000 s on 8 cores and 11,524 s (192 minutes) on two, over CI's 120-minute limit (pending item ci_time). The forced points at every clk edge, which keep the logic on its RTL, made each latched run about four times longer.
 
