@@ -185,7 +185,7 @@ This review reran CI on a fresh clone and single benches on copies of the projec
    * - D6
      - At ff_hot vA and vB sat at opposite rails only while the upset held b, and the filter then rang back, so no latch was made. At ss_cold the upset came before the late release.
      - High
-     - The upset is timed from run rising and holds b at vdd for four clock periods. A latch counts only if it holds two periods after the upset ends, and a run with none fails. Forced points at every clk edge keep the logic on its RTL. At ff_hot the off pfets of b's reset switch and the lowpass trim selector leak about 0.53 uA into b, and no latch holds with either polarity (design notes, Latched bench).
+     - The upset is timed from run rising and holds b at vdd for four clock periods. A latch counts only if it holds two periods after the upset ends, and a run with none fails. The controller in this bench is its RTL in d_cosim, driving the switch gates through bridges with 1 ns edges, so every event falls on the RTL's clock edge, and the controller bench holds the transistors to that timing. At ff_hot the off pfets of b's reset switch and the lowpass trim selector leak about 0.53 uA into b, and no latch holds with either polarity (design notes, Latched bench).
      - Rows latched_recovery and latched_check at every corner, latched_recovery_topologies and latched_check_topologies at tt. Met at tt and ss_cold and in every topology at tt, open at ff_hot with no latch, listed in signoff/pending.
    * - D7
      - The model's distortion comes from the OTAs' dc transfer alone. On transistors THD is -59.4 dB at tt in lowpass at Q code 7 and 500 mVpp, against the model's -106 dB.
@@ -210,7 +210,7 @@ This review reran CI on a fresh clone and single benches on copies of the projec
    * - D11
      - CI took 2332 s on 8 cores and 6201 s confined to two, with the scan preamble's forced points holding about half of each whole-circuit run.
      - Medium
-     - The latched runs start from the power-on word or load without read-back, the whole-circuit benches come first in the configuration, each has its own time-out, and scripts/ci_estimate.py gives the two-core estimate from the job times. The forced points at every clk edge that the latched runs now need cost four times their run.
+     - The latched runs start from the power-on word or load without read-back, the whole-circuit benches come first in the configuration, each has its own time-out, and scripts/ci_estimate.py gives the two-core estimate from the job times. The latched runs with forced points at every clk edge took 1905 to 2170 s each. With the controller's RTL in d_cosim they took 268 to 412 CPU seconds in signoff sim runs on 2026-12-24.
      - Open. The CI run of commit dbe4a2d took 3764 s on 8 cores, with a two-core estimate of 11,524 s, listed as ci_time in signoff/pending with its attempts.
    * - D12
      - The fault table, pending rows, review rows C1, C7 and C10, the rail_power reason and the crossings note quoted stale or false figures, the logic model restarted a second start that the RTL merges, no table gave the read-back rule, and the flow times its own resynthesis.
