@@ -154,7 +154,7 @@ The upset now pulls b to vdd for four clock periods from two periods after run r
 
 Without forced points at clk the whole circuit left its RTL in the solver, as the controller bench found. At the default tolerance it reset a held latch two periods late at tt (1403 us against 1375 us) and released four periods late at ss_cold. At reltol 1e-4 it released three periods early at tt and never reset the latch. The bench therefore forces a time point every 50 ps from 3 to 11 ns after every clk rise, at the default tolerance, and every event then falls on the RTL's clock edge at tt, ss_cold and ff_hot. A run then takes 1580 to 1730 CPU seconds against 390 to 480 without the points. The filter bench does not carry these points, so its release at ss_cold stays four periods late (filter_release in signoff/pending).
 
-The six latched runs with those points took 1905 to 2170 s each in CI, about half of CI's job time. The latched bench now runs the controller's RTL in Icarus through ngspice's d_cosim (benches/controller_cosim.spice and benches/logic/controller_cosim.sv) with the rest of the whole circuit on transistors (nikgic_analog, the top level without its controller). Its events then fall on the RTL's clock edges by construction, and the controller bench holds the synthesised controller to the same timing at every corner. The Icarus shim sets the inputs to 0 before the RTL's processes start, so a rst_n low from time 0 reset nothing and every decoder output stayed at 0 V. The wrapper sees rst_n 1 ns late, so that it falls from unknown to 0 as at power-on. With `signoff sim signoff/nikgic.toml latched` on 2026-12-24 at trap and reltol 1e-4, recovery took 1340.6 us at tt (268 CPU seconds), 1339.8 us at ss_cold (360 s) and 1338.4 to 1340.7 us in the other topologies at tt, and at ff_hot no latch held, as before. The same deck at tt at reltol 1e-5 gave 1340.62 us against 1340.60 us (585 CPU seconds).
+The six latched runs with those points took 1905 to 2170 s each in CI, about half of CI's job time. The latched bench now runs the controller's RTL in Icarus through ngspice's d_cosim (benches/controller_cosim.spice and benches/logic/controller_cosim.sv) with the rest of the whole circuit on transistors (nikgic_analog, the top level without its controller). Its events then fall on the RTL's clock edges by construction, and the controller bench holds the synthesised controller to the same timing at every corner. The Icarus shim sets the inputs to 0 before the RTL's processes start, so a rst_n low from time 0 reset nothing and every decoder output stayed at 0 V. The wrapper sees rst_n 1 ns late, so that it falls from unknown to 0 as at power-on. With `signoff sim signoff/nikgic.toml latched` on 2026-12-24 at trap and reltol 1e-4, on the schematic with the extracted bank, recovery took 1340.6 us at tt (268 CPU seconds), 1339.8 us at ss_cold (360 s) and 1338.4 to 1340.7 us in the other topologies at tt, and at ff_hot no latch held, as before. The same deck at tt at reltol 1e-5 gave 1340.62 us against 1340.60 us (585 CPU seconds).
 
 ## Logic flow
 
