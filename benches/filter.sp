@@ -48,10 +48,11 @@ cscanout scan_out 0 2p
 
 * Across a clock edge the solver took steps of 1 to 3 ns, in which flops of the scan register passed a bit
 * through two stages, or changed state with their clock steady, and which bits went wrong moved with the
-* step. These sources force a time point every 50 ps from 3 to 11 ns after each scan_clk rise and each
+* step. These sources force a time point every 200 ps from 3 to 11 ns after each scan_clk rise and each
 * scan_load edge, where the buffered edges and the load clock reach the flops (7.5 to 7.7 ns at tt).
+* The solver cuts its step after each breakpoint, so the points cost about four steps each.
 .subckt points gnd t=0
-vpoints p gnd pulse(0 1 {t+3n} 50p 50p 50p 200p 40)
+vpoints p gnd pulse(0 1 {t+3n} 200p 200p 200p 800p 10)
 .ends points
 xpoints11 0 points t=11u
 xpoints13 0 points t=13u
@@ -83,6 +84,23 @@ xpoints59 0 points t=59u
 xpoints61 0 points t=61u
 xpoints63 0 points t=63u
 xpoints65 0 points t=65u
+
+* At ss_cold the solver flipped a flop of the reset count without points at clk, and the filter was
+* released four periods late. The same points after every clk rise up to the release keep it on time.
+xclockpoints0 0 points t=0u
+xclockpoints1 0 points t=31.25u
+xclockpoints2 0 points t=62.5u
+xclockpoints3 0 points t=93.75u
+xclockpoints4 0 points t=125u
+xclockpoints5 0 points t=156.25u
+xclockpoints6 0 points t=187.5u
+xclockpoints7 0 points t=218.75u
+xclockpoints8 0 points t=250u
+xclockpoints9 0 points t=281.25u
+xclockpoints10 0 points t=312.5u
+xclockpoints11 0 points t=343.75u
+xclockpoints12 0 points t=375u
+xclockpoints13 0 points t=406.25u
 
 * loads, output pin and tester pad
 cvout vout 0 2p

@@ -62,7 +62,7 @@ Figures from the CI run of commit dbe4a2d (`signoff run` on signoff/nikgic.toml 
 | logic flow violations, setup and hold slack | 0, 0 ns, 0 ns | 0, 3.90 ns, 0.153 ns | | | met, routed layout |
 | bank ratio error, codes 2 to 15 against code 1 | 0.2 % | 0.03 % | | | met, extracted bank alone |
 
-The filter bench also reads the loaded scan word back through scan_out at every corner and fails on any wrong bit, and the controller bench reads it back at every corner at reltol 1e-5. The whole circuit at ss_cold releases four clock periods late because the solver flips a flop of the sequencer at the default tolerance. The controller bench, which runs the same logic at reltol 1e-5, put every edge on the RTL's clock edge at every corner (design notes, Controller). The latched figures in the table come from the CI run of commit dbe4a2d, with the controller on transistors and forced time points at every clk edge. The latched bench now runs the controller's RTL in d_cosim with the rest of the whole circuit on transistors at reltol 1e-4, and in `signoff sim` runs on 2026-12-24 it gave 1340.6 us at tt, 1339.8 us at ss_cold and no latch at ff_hot, on the schematic with the extracted bank (design notes, Latched bench). No CI run has been made with it yet. At ff_hot no latch holds, since off pfets leak about 0.5 uA into b. The power at ss_cold and ff_hot is for reference only, since the limit holds at tt. The mismatch row runs at tt, where signoff seeds its samples. The bank row comes from signoff/f0bank.toml, which also passes the kit's DRC in KLayout and Magic's full rules, LVS and extraction of the drawn bank. The f0unit cell count is sized on Magic's extraction, which gives each unit cell about 2.9 fF more than its MIM model (doc/design_notes.md, Drawn f0 bank).
+The filter bench also reads the loaded scan word back through scan_out at every corner and fails on any wrong bit, and the controller bench reads it back at every corner at reltol 1e-5. Without forced time points at the clk rises the whole circuit released four clock periods late at ss_cold, because the solver flipped a flop of the sequencer at the default tolerance. The filter bench now forces points after each clk rise up to the release, and the controller bench, which runs the same logic at reltol 1e-5, put every edge on the RTL's clock edge at every corner (design notes, Scan register in the solver and Controller). The latched figures in the table come from the CI run of commit dbe4a2d, with the controller on transistors and forced time points at every clk edge. The latched bench now runs the controller's RTL in d_cosim with the rest of the whole circuit on transistors at reltol 1e-4, and in `signoff sim` runs on 2026-12-24 it gave 1340.6 us at tt, 1339.8 us at ss_cold and no latch at ff_hot, on the schematic with the extracted bank (design notes, Latched bench). No CI run has been made with it yet. At ff_hot no latch holds, since off pfets leak about 0.5 uA into b. The power at ss_cold and ff_hot is for reference only, since the limit holds at tt. The mismatch row runs at tt, where signoff seeds its samples. The bank row comes from signoff/f0bank.toml, which also passes the kit's DRC in KLayout and Magic's full rules, LVS and extraction of the drawn bank. The f0unit cell count is sized on Magic's extraction, which gives each unit cell about 2.9 fF more than its MIM model (doc/design_notes.md, Drawn f0 bank).
 
 The model (nikgic/model.py) is the charge balance of every clock phase over the core's capacitors, with its one-period map. Every parameter comes from block simulations that the model bench makes at the same corner at the converged setting, and its noise figure is an estimate from kT/C and the OTA and vcm densities of .noise. The model's tester table in the datasheet was made before the block simulations moved to the converged setting and is not remade yet.
 

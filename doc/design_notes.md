@@ -56,6 +56,10 @@ The scan word loaded right or wrong with the solver's step (0.5 us trap right, 0
 
 The filter bench now forces a time point every 50 ps from 3 to 6 ns after each rising edge of scan_clk and each edge of scan_load, where the buffered edge reaches the flops. In the scratch deck this loaded and read back the right word at steps of 0.5 and 0.25 us, and 100 ps points did not. The bench reads the loaded word back through scan_out and fails the run when any bit differs. A pulse source with zero width sets only its first breakpoint in ngspice, so the sources that force the points have equal rise, width and fall.
 
+The forced points held two thirds of the whole circuit's time points at tt (22,832 of 33,511, in the 56 us of the scan), because the solver cuts its step to a tenth of the gap after each breakpoint and takes about four steps to the next. In plain ngspice runs of the whole-circuit deck on 2026-12-24 (one thread, schematic with the extracted bank), points every 100 ps and every 200 ps over the same 3 to 11 ns loaded and read back the word at tt, ss_cold and ff_hot. The power at tt moved by less than 0.001 %, and the release fell on the same edge as with 50 ps points at each corner, four periods late at ss_cold. At 200 ps the run at tt took 68,596 Newton iterations against 102,031 at 50 ps. The earlier failure at 100 ps came from the 3 to 6 ns window, which missed the load clock. The filter bench now forces a point every 200 ps.
+
+With the same points after each clk rise up to the release (fourteen rises from 0 to 406.25 us), the whole circuit released on time at ss_cold (406.256 us against 531.254 us without them) as well as at tt and ff_hot, read back the word at all three and rang within its bounds (f0 +0.007, +0.887 and -0.963 %, Q +0.54, +1.19 and -5.56 % at its own setting). The runs took 74,783, 81,356 and 74,436 iterations (926, 1012 and 913 CPU seconds) at tt, ss_cold and ff_hot. After the release the clk rises carry no points, and a flop that the solver flips there drops run and shows as a refused record in filter_ringing.
+
 ## Solver convergence
 
 At ngspice's default reltol of 1e-3 the core record wandered with the step and the method. The convergence bench (nikgic/convergence.py, `make convergence`) runs the core record of the agreement bench (bandpass, f0 code 1, Q code 1, held levels, extracted bank, 2.7 ms) at eighteen settings and takes each against trap at 0.05 us, reltol 1e-5 and vntol 1e-7. vntol is 1e-7 at reltol 1e-5 and 1e-6 elsewhere. The table comes from `make convergence` on 2026-12-24, and each entry is the run of its setting in build/convergence/CORNER/spec/convergence/CORNER/, a folder named by the method, step, reltol and vntol.
@@ -140,7 +144,7 @@ The controller grew from 86 to 139 cells (48 flops and one latch), and the filte
 
 A cut-down deck of the input buffers and the controller loaded the word only with the forced time points at every scan edge. The buffered scan_load edge reaches the flops about 7.5 ns after its source and the load clock about 7.7 ns, while the filter bench forced points only from 3 to 6 ns. The forced points now run from 3 to 11 ns after each edge.
 
-Both whole-circuit benches released the filter four clock periods late at ss_cold (531.255 us against 406.255 us), and the notch latched run at tt was reset four periods late. The controller bench (benches/controller.sp), the input buffers and the controller alone on transistors, found the cause in the solver. At reltol 1e-4 and looser ngspice accepted time points in which a flop changed state while its clock and data were steady, in the first nanoseconds of a pad edge before the buffered edge arrived. With trap a bit of the reset count flipped, and with gear bits of the scan chain, and which flop moved with the method, the step and the corner. A late release of four periods fits one flip of count bit 2. Nothing in the logic, the netlister or the buffers was at fault, since the pin order of every cell matches the kit's netlist, the buffered clock switches cleanly in about 0.3 ns at ss_cold, and at reltol 1e-5 every flop switches about 0.5 ns after its buffered edge. The controller bench therefore runs trap at reltol 1e-5, whose edges agree with reltol 1e-6 within 1 ps at ss_cold. The whole circuit cannot afford that setting (see Solver convergence), so its release is a row of its own (filter_release) and the controller bench holds the logic's timing at every corner.
+Both whole-circuit benches released the filter four clock periods late at ss_cold (531.255 us against 406.255 us), and the notch latched run at tt was reset four periods late. The controller bench (benches/controller.sp), the input buffers and the controller alone on transistors, found the cause in the solver. At reltol 1e-4 and looser ngspice accepted time points in which a flop changed state while its clock and data were steady, in the first nanoseconds of a pad edge before the buffered edge arrived. With trap a bit of the reset count flipped, and with gear bits of the scan chain, and which flop moved with the method, the step and the corner. A late release of four periods fits one flip of count bit 2. Nothing in the logic, the netlister or the buffers was at fault, since the pin order of every cell matches the kit's netlist, the buffered clock switches cleanly in about 0.3 ns at ss_cold, and at reltol 1e-5 every flop switches about 0.5 ns after its buffered edge. The controller bench therefore runs trap at reltol 1e-5, whose edges agree with reltol 1e-6 within 1 ps at ss_cold. The whole circuit cannot afford that setting (see Solver convergence), so its release is a row of its own (filter_release), kept on time by forced points at the clk rises up to the release (see Scan register in the solver), and the controller bench holds the logic's timing at every corner.
 
 The logic bench's reference model restarted the reset sequence for a second start that came after the third clk edge of the first, while the RTL merges every second start until the fourth edge, because the start flop is held clear from the second edge to the fourth. New cases with second starts at 2.5, 3.5 and 4.5 periods failed 13 checks on the RTL against that model. The model now holds a start or a load for four clk edges, fires on the third and ignores a second one within them, and the RTL is unchanged.
 
@@ -152,7 +156,7 @@ The latched bench applied its upset at a fixed 0.5 ms, which at ss_cold came bef
 
 The upset now pulls b to vdd for four clock periods from two periods after run rises, timed by an integrator of run so that it follows a late release. A latch counts only if vA and vB still sit at opposite rails in both halves of the clock period that starts two periods after the upset ends, sampled in mid half period because each phase edge kicks vA by up to 0.12 V for a few ns. A run with no latch fails. Bandpass starts from the power-on word with no scan, and the other topologies load their word without read-back and check all 19 decoder outputs against it.
 
-Without forced points at clk the whole circuit left its RTL in the solver, as the controller bench found. At the default tolerance it reset a held latch two periods late at tt (1403 us against 1375 us) and released four periods late at ss_cold. At reltol 1e-4 it released three periods early at tt and never reset the latch. The bench therefore forces a time point every 50 ps from 3 to 11 ns after every clk rise, at the default tolerance, and every event then falls on the RTL's clock edge at tt, ss_cold and ff_hot. A run then takes 1580 to 1730 CPU seconds against 390 to 480 without the points. The filter bench does not carry these points, so its release at ss_cold stays four periods late (filter_release in signoff/pending).
+Without forced points at clk the whole circuit left its RTL in the solver, as the controller bench found. At the default tolerance it reset a held latch two periods late at tt (1403 us against 1375 us) and released four periods late at ss_cold. At reltol 1e-4 it released three periods early at tt and never reset the latch. The bench therefore forces a time point every 50 ps from 3 to 11 ns after every clk rise, at the default tolerance, and every event then falls on the RTL's clock edge at tt, ss_cold and ff_hot. A run then takes 1580 to 1730 CPU seconds against 390 to 480 without the points. The filter bench now carries the same points, at 200 ps, up to the release only (see Scan register in the solver).
 
 The six latched runs with those points took 1905 to 2170 s each in CI, about half of CI's job time. The latched bench now runs the controller's RTL in Icarus through ngspice's d_cosim (benches/controller_cosim.spice and benches/logic/controller_cosim.sv) with the rest of the whole circuit on transistors (nikgic_analog, the top level without its controller). Its events then fall on the RTL's clock edges by construction, and the controller bench holds the synthesised controller to the same timing at every corner. The Icarus shim sets the inputs to 0 before the RTL's processes start, so a rst_n low from time 0 reset nothing and every decoder output stayed at 0 V. The wrapper sees rst_n 1 ns late, so that it falls from unknown to 0 as at power-on. With `signoff sim signoff/nikgic.toml latched` on 2026-12-24 at trap and reltol 1e-4, on the schematic with the extracted bank, recovery took 1340.6 us at tt (268 CPU seconds), 1339.8 us at ss_cold (360 s) and 1338.4 to 1340.7 us in the other topologies at tt, and at ff_hot no latch held, as before. The same deck at tt at reltol 1e-5 gave 1340.62 us against 1340.60 us (585 CPU seconds).
 
