@@ -61,7 +61,7 @@ The plan was reviewed before design work against the specification and its locke
      - Bandpass, vin at vcm. With vA at the top rail and vB at the bottom, each OTA holds the other clipped, and no input breaks the state. Every bench starts from the sequencer's reset, so every row passes while the filter would stay dead in use.
      - High
      - A rail detector on vA and vB, and a sequencer that resets the filter when both stay at opposite rails without a break for more than two periods of f0 at the loaded code.
-     - Rows latched_recovery and latched_check on the latched bench, a whole-circuit run from the latched state in bandpass at every corner and in the other topologies at tt, and the rail detector's rows on the railsense bench. The logic bench checks the count against the code, and the controller bench trips it on transistors. Recovery is met at tt and ss_cold and in every topology at tt. At ff_hot no latch holds, listed in signoff/pending (rows D6).
+     - Rows latched_recovery and latched_check on the latched bench, a whole-circuit run with the controller's RTL from the latched state in bandpass at every corner and in the other topologies at tt, and the rail detector's rows on the railsense bench. The logic bench checks the count against the code, and the controller bench trips it on transistors. Recovery is met at tt and ss_cold and in every topology at tt. At ff_hot no latch holds, listed in signoff/pending (rows D6).
    * - R2
      - A mismatch bench that varies only the banks leaves out the Cr elements, which dominate the f0 spread (0.51 against 0.11 of the cell sigma).
      - High
@@ -181,7 +181,7 @@ This review reran CI on a fresh clone and single benches on copies of the projec
      - Both whole-circuit benches released the filter four clock periods late at ss_cold, and the notch latched run at tt was reset four periods late. A deck of the buffers and the controller alone at ss_cold never released.
      - High
      - The controller bench runs the input buffers and the controller on transistors at every corner at trap, reltol 1e-5. The cause was the solver, which at reltol 1e-4 and looser flipped flops with their clock and data steady (design notes, Controller). The logic, the netlister and the buffers are unchanged.
-     - Rows controller_release, controller_load_reset, controller_trip and controller_readback at every corner, row filter_release on the whole circuit, and the logic bench, which trips the latch count at f0 codes 1, 8 and 15 on the routed netlist.
+     - Rows controller_release, controller_load_reset, controller_trip and controller_readback at every corner, row filter_release on the whole circuit, and the logic bench, which trips the latch count at f0 codes 1, 8 and 15 on the routed netlist. The filter bench forces time points at the clk rises up to the release, and in the CI run of commit 82ad7a2 the whole circuit released on time at every corner.
    * - D6
      - At ff_hot vA and vB sat at opposite rails only while the upset held b, and the filter then rang back, so no latch was made. At ss_cold the upset came before the late release.
      - High
@@ -210,8 +210,8 @@ This review reran CI on a fresh clone and single benches on copies of the projec
    * - D11
      - CI took 2332 s on 8 cores and 6201 s confined to two, with the scan preamble's forced points holding about half of each whole-circuit run.
      - Medium
-     - The latched runs start from the power-on word or load without read-back, the whole-circuit benches come first in the configuration, each has its own time-out, and scripts/ci_estimate.py gives the two-core estimate from the job times. The latched runs with forced points at every clk edge took 1905 to 2170 s each. With the controller's RTL in d_cosim they took 268 to 412 CPU seconds in signoff sim runs on 2026-12-24.
-     - Open. The CI run of commit dbe4a2d took 3764 s on 8 cores, with a two-core estimate of 11,524 s, listed as ci_time in signoff/pending with its attempts.
+     - The latched runs start from the power-on word or load without read-back, the rows of the longest benches come first among the configuration's own, each whole-circuit bench has its own time-out, and scripts/ci_estimate.py gives the two-core estimate from the job times. The latched runs with forced points at every clk edge took 1905 to 2170 s each. With the controller's RTL in d_cosim they took 268 to 412 CPU seconds in signoff sim runs on 2026-12-24. In CI they took 259 to 330 s each. The filter bench forces its scan points every 200 ps in place of 50 ps.
+     - Open. The CI run of commit 82ad7a2 took 2366 s on 8 cores, with a two-core estimate of 6542 s, listed as ci_time in signoff/pending with its attempts.
    * - D12
      - The fault table, pending rows, review rows C1, C7 and C10, the rail_power reason and the crossings note quoted stale or false figures, the logic model restarted a second start that the RTL merges, no table gave the read-back rule, and the flow times its own resynthesis.
      - Medium

@@ -5,7 +5,8 @@ from pathlib import Path
 
 def span(folder):
     """Seconds from the first to the last file written in a run folder."""
-    times = [path.stat().st_mtime for path in folder.rglob("*") if path.is_file()]
+    # lstat, since a run folder may link to a file built before the run (the latched bench's vvp)
+    times = [path.lstat().st_mtime for path in folder.rglob("*") if path.is_file() or path.is_symlink()]
     return max(times) - min(times) if times else 0.0
 
 
@@ -35,8 +36,8 @@ def main():
     build = Path(sys.argv[1] if len(sys.argv) > 1 else "build")
     signoff = build / "signoff"
     found = jobs(signoff)
-    first_signoff = min(path.stat().st_mtime for path in signoff.rglob("*") if path.is_file())
-    first_build = min(path.stat().st_mtime for path in build.rglob("*")
+    first_signoff = min(path.lstat().st_mtime for path in signoff.rglob("*") if path.is_file() or path.is_symlink())
+    first_build = min(path.lstat().st_mtime for path in build.rglob("*")
                       if path.is_file() and signoff not in path.parents)
     serial = first_signoff - first_build
     for name, seconds in sorted(found.items(), key=lambda item: -item[1])[:12]:

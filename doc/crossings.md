@@ -17,4 +17,4 @@ The filter bench takes f0, Q and vcm at release from the core record with held l
 
 f0, Q, the OTA loops, the bias, the rail detector and the read-back meet their rows at every crossing. The power rows hold at tt alone, and the whole circuit drew 8.7 to 11.4 uW at the crossings. Two whole-circuit runs went wrong in their logic.
 
-At ss_cold_passives_low (ss, 1.62 V, 0 C, as ss_cold but with low passives) the sequencer released the filter four clock periods late, as the whole circuit does at ss_cold. At ff_cold_high the sequencer dropped run at 1.125 ms, 23 periods after the release, with no edge on start or rst_n, so the whole circuit's record stopped ringing and the extractor refused it. The same drop was seen at this crossing on the schematic before the bank was drawn. The controller bench, the buffers and the controller alone at reltol 1e-5, finds that at reltol 1e-4 and looser the solver flips flops whose clock and data are steady (design notes, Controller), and both runs fit such a flip in a whole circuit that runs at the default tolerance. The controller bench at ff_cold_high (build/crossings/controller_ff_cold_high) met all four of its rows, with every edge of run on its clk edge. The controller bench did not run at the other crossings.
+At ss_cold_passives_low (ss, 1.62 V, 0 C, as ss_cold but with low passives) the sequencer released the filter four clock periods late, as the whole circuit then did at ss_cold. At ff_cold_high the sequencer dropped run at 1.125 ms, 23 periods after the release, with no edge on start or rst_n, so the whole circuit's record stopped ringing and the extractor refused it. The same drop was seen at this crossing on the schematic before the bank was drawn. The controller bench, the buffers and the controller alone at reltol 1e-5, finds that at reltol 1e-4 and looser the solver flips flops whose clock and data are steady (design notes, Controller), and both runs fit such a flip in a whole circuit that runs at the default tolerance. The controller bench at ff_cold_high (build/crossings/controller_ff_cold_high) met all four of its rows, with every edge of run on its clk edge. The controller bench did not run at the other crossings. These runs used the filter deck before it forced time points at the clk rises up to the release, with which the whole circuit released on time at ss_cold in the CI run of commit 82ad7a2. The crossings have not been rerun with it.

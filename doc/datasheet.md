@@ -47,7 +47,7 @@ The sequencer holds the filter in reset with a and the input at vcm, vA shorted 
 
 ## Results
 
-The figures come from the CI run of commit dbe4a2d on 2026-12-24 (`signoff run` on signoff/nikgic.toml and signoff/f0bank.toml in `.ci/run`, a fresh clone with an empty HOME). Both f0 banks are simulated from Magic's extraction of the drawn bank, every other block from its schematic, and the logic as the kit's cell transistors. f0 and Q come from the core with the control levels held at trap, reltol 1e-4, a setting shown to agree with reltol 1e-5 (design notes, Solver convergence), and the power from the whole circuit. The document "nikgic results by row" gives every row with its limit, its figure at each corner, its margin, its bench and whether it comes from the model, the schematic or the extracted layout.
+The figures come from the CI run of commit 82ad7a2 on 2026-12-24 (`signoff run` on signoff/nikgic.toml and signoff/f0bank.toml in `.ci/run`, a fresh clone with an empty HOME). Both f0 banks are simulated from Magic's extraction of the drawn bank, every other block from its schematic, and the logic as the kit's cell transistors. f0 and Q come from the core with the control levels held at trap, reltol 1e-4, a setting shown to agree with reltol 1e-5 (design notes, Solver convergence), and the power from the whole circuit. The document "nikgic results by row" gives every row with its limit, its figure at each corner, its margin, its bench and whether it comes from the model, the schematic or the extracted layout.
 
 | Row | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
@@ -60,12 +60,12 @@ The figures come from the CI run of commit dbe4a2d on 2026-12-24 (`signoff run` 
 | THD at 500 mVpp, lowpass, Q = 1 | -60 dB stretch | -106 dB | -102 dB | -109 dB | model, OTAs only |
 | model against transistors, code-1 f0 | 1 % | 0.24 % | 0.08 % | 0.15 % | model and transistors |
 | f0 spread, one sigma, 20 seeds | 1 % | 0.045 % | | | model with seeded capacitors and offsets |
-| recovery from the latched state, bandpass | 1375 us | 1341 us | 1340 us | no latch | transistors, whole circuit |
+| recovery from the latched state, bandpass | 1375 us | 1341 us | 1340 us | no latch | transistors, whole circuit with the controller's RTL |
 | controller release, load reset, trip and read-back against the RTL | 0 | 0 | 0 | 0 | transistors, buffers and controller |
 | logic bench failures and reset unknowns | 0 | 0 and 0 | | | RTL, netlist and routed netlist in Icarus |
 | logic routing violations, setup and hold slack | 0, 0 ns, 0 ns | 0, 3.90 ns, 0.153 ns | | | routed layout, slow and fast Liberty, 5 % derate |
 
-Rows not met are the node stray on a (89 fF against 15 fF), the notch depth (28.3 dB against 30 dB) and frequency (7.3 % against 2 %), the whole circuit's release at ss_cold (four clock periods late in the solver, while the controller bench releases on time), the latched-state recovery at ff_hot, where no latch holds, and the planted fault of swapped OTA inputs, which the ota_loop bench refuses at ss_cold instead of failing on a figure. Each stands in signoff/pending with its figure. The tester table below was made on the model before its block simulations moved to the converged setting.
+Rows not met are the node stray on a (89 fF against 15 fF), the notch depth (28.3 dB against 30 dB) and frequency (7.3 % against 2 %), the latched-state recovery at ff_hot, where no latch holds, and the planted fault of swapped OTA inputs, which the ota_loop bench refuses at ss_cold instead of failing on a figure. Each stands in signoff/pending with its figure. The tester table below was made on the model before its block simulations moved to the converged setting.
 
 ## Test procedure
 

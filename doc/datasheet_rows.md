@@ -21,7 +21,15 @@ the datasheet. A blank corner is one that the row does not hold. A negative marg
 | logic_route_violations | at most 0 | 0 |  |  | 0 | logic_flow | routed layout, slow and fast Liberty |
 | logic_setup_slack | at least 0 ns | 3.9 |  |  | 3.9 | logic_flow | routed layout, slow and fast Liberty |
 | logic_hold_slack | at least 0 ns | 0.153 |  |  | 0.153 | logic_flow | routed layout, slow and fast Liberty |
-| filter_release | 0 to 0 periods | 0 | 4 | 0 | -4 | filter | transistors, banks from the extracted layout |
+| controller_release | 0 to 0 periods | 0 | 0 | 0 | 0 | controller | transistors, banks from the extracted layout |
+| controller_load_reset | 0 to 0 periods | 0 | 0 | 0 | 0 | controller | transistors, banks from the extracted layout |
+| controller_trip | 0 to 0 periods | 0 | 0 | 0 | 0 | controller | transistors, banks from the extracted layout |
+| controller_readback | 0 to 0 | 0 | 0 | 0 | 0 | controller | transistors, banks from the extracted layout |
+| latched_recovery | at most 1375 us | | | | | latched | no value at some corner, listed as open |
+| latched_recovery_topologies | at most 1375 us | 1341 |  |  | 34.31 | latched | transistors, banks from the extracted layout |
+| latched_check | at most 0 | 0 | 0 | 1 | -1 | latched | transistors, banks from the extracted layout |
+| latched_check_topologies | at most 0 | 0 |  |  | 0 | latched | transistors, banks from the extracted layout |
+| filter_release | 0 to 0 periods | 0 | 0 | 0 | 0 | filter | transistors, banks from the extracted layout |
 | filter_ringing | at most 0 | 0 | 0 | 0 | 0 | filter | transistors, banks from the extracted layout |
 | topologies_f0_error | at most 2 % | 0.5478 |  |  | 1.452 | topologies | transistors, banks from the extracted layout |
 | topologies_q_error | at most 15 % | 1.706 |  |  | 13.29 | topologies | transistors, banks from the extracted layout |
@@ -37,12 +45,4 @@ the datasheet. A blank corner is one that the row does not hold. A negative marg
 | rail_levels | at most 0 | 0 | 0 | 0 | 0 | railsense | transistors, schematic |
 | rail_power | at most 100 nW | 74.06 |  |  | 25.94 | railsense | transistors, schematic |
 | rail_input_capacitance | at most 5 fF | 2.819 | 3.172 | 2.662 | 1.828 | railsense | transistors, schematic |
-| latched_recovery | at most 1375 us | | | | | latched | no value at some corner, listed as open |
-| latched_recovery_topologies | at most 1375 us | 1341 |  |  | 34.21 | latched | transistors, banks from the extracted layout |
-| latched_check | at most 0 | 0 | 0 | 1 | -1 | latched | transistors, banks from the extracted layout |
-| latched_check_topologies | at most 0 | 0 |  |  | 0 | latched | transistors, banks from the extracted layout |
-| controller_release | 0 to 0 periods | 0 | 0 | 0 | 0 | controller | transistors, banks from the extracted layout |
-| controller_load_reset | 0 to 0 periods | 0 | 0 | 0 | 0 | controller | transistors, banks from the extracted layout |
-| controller_trip | 0 to 0 periods | 0 | 0 | 0 | 0 | controller | transistors, banks from the extracted layout |
-| controller_readback | 0 to 0 | 0 | 0 | 0 | 0 | controller | transistors, banks from the extracted layout |
 | ratio_error | at most 0.2 % | 0.02338 | 0.0202 | 0.02724 | 0.1728 | f0bank | extracted layout |

@@ -172,6 +172,12 @@ At 30 % core utilisation the final controller routed with six met3 spacing viola
 
 The crossing rule of the first extractor spread f0 by 0.10 % with 0.3 mV of tester noise on a 100 mV step (3 of 50 seeds beyond 0.2 %), and biased Q by 2.4 % with a 2 mV settling tail and by 2.5 % with a 1 mV/ms drift. The extractor now fits the whole held record above Q = 2 with scipy's least_squares, a damped sine with a level, a drift and, where the information criterion asks for it, a settling tail. Each term is also taken times the phase sign, because the two phases of a clock period hold different mixes of the same modes, and without it the model's own notch and highpass records at Q above 2 were refused or off by up to 1.6 % in f0 and 24 % in Q. The fit reports its own uncertainty.
 
+## CI time
+
+scripts/ci_estimate.py took each job's time from the first to the last file in its run folder, and followed links. The latched bench's folder links to build/controller_cosim.vvp, which is written at the start of CI, so each latched run read 700 to 1200 s longer than it was. The script now reads the link itself.
+
+In the CI run of commit 82ad7a2 the 70 jobs took 12,814 s. The filter runs (1062 to 1119 s) and the controller runs (995 to 1058 s) hold half of it. signoff judges the planted faults after the rows, so their runs (about 440 s, most of it the model bench under bilinear_cell_half_side) follow the rows' runs, and the run took 2366 s on 8 cores against an estimate of 1742 s. The controller bench took 24,830 time points and 119,512 Newton iterations at tt in a plain ngspice run, 37 % of the points in the 58 us of the scan and its read-back. At trtol 30 it took 15,360 points, but one bit read back wrong at tt, so reltol 1e-5 at the default trtol stays.
+
 ## Open design issues
 
 In `make crossings` at ff, 1.98 V and 0 C the filter rang for about 1.1 ms after release, and then the sequencer dropped run with no edge on start or rst_n, so the filter went back to reset and gave no f0 or Q. The clock edges that the sequencer counts get no forced time points, so a flop flipped by the solver, as in the scan register, is one possible cause. It has not been told apart from a fault of the logic.
