@@ -54,7 +54,7 @@ The selector and the static switch now use nfet_01v8_lvt (0.42/0.15) and pfet_01
 
 The scan word loaded right or wrong with the solver's step (0.5 us trap right, 0.25 us and gear wrong), and a read-back of the word through scan_out went wrong even where the load was right. A scratch deck of the input buffers and the controller alone, not kept in the project, showed the cause. Across a buffered clock edge the solver took steps of 1 to 3 ns, and within one step a flop of the shift chain passed a bit through two stages, or a flop changed state while its clock and data stayed steady (on the falling edge of scan_load). A maximum step of 20 ns over the whole run did not help. Forced time points every 25 ps through 12 ns around every digital edge gave the right word at both steps but made the deck 18 times slower.
 
-The filter bench now forces a time point every 50 ps from 3 to 6 ns after each rising edge of scan_clk and each edge of scan_load, where the buffered edge reaches the flops. In the scratch deck this loaded and read back the right word at steps of 0.5 and 0.25 us, and 100 ps points did not. The bench reads the loaded word back through scan_out and fails the run when any bit differs. A pulse source with zero width sets only its first breakpoint in ngspice, so the sources that force the points have equal rise, width and fall.
+The filter bench then forced a time point every 50 ps from 3 to 6 ns after each rising edge of scan_clk and each edge of scan_load, where the buffered edge reaches the flops. In the scratch deck this loaded and read back the right word at steps of 0.5 and 0.25 us, and 100 ps points did not. The bench reads the loaded word back through scan_out and fails the run when any bit differs. A pulse source with zero width sets only its first breakpoint in ngspice, so the sources that force the points have equal rise, width and fall.
 
 The forced points held two thirds of the whole circuit's time points at tt (22,832 of 33,511, in the 56 us of the scan), because the solver cuts its step to a tenth of the gap after each breakpoint and takes about four steps to the next. In plain ngspice runs of the whole-circuit deck on 2026-12-24 (one thread, schematic with the extracted bank), points every 100 ps and every 200 ps over the same 3 to 11 ns loaded and read back the word at tt, ss_cold and ff_hot. The power at tt moved by less than 0.001 %, and the release fell on the same edge as with 50 ps points at each corner, four periods late at ss_cold. At 200 ps the run at tt took 68,596 Newton iterations against 102,031 at 50 ps. The earlier failure at 100 ps came from the 3 to 6 ns window, which missed the load clock. The filter bench now forces a point every 200 ps.
 
