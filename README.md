@@ -64,7 +64,7 @@ Figures from the CI run of commit 82ad7a2 (`signoff run` on signoff/nikgic.toml 
 
 The filter bench also reads the loaded scan word back through scan_out at every corner and fails on any wrong bit, and the controller bench reads it back at every corner at reltol 1e-5. Without forced time points at the clk rises the whole circuit released four clock periods late at ss_cold, because the solver flipped a flop of the sequencer at the default tolerance. The filter bench now forces points after each clk rise up to the release, and the controller bench, which runs the same logic at reltol 1e-5, put every edge on the RTL's clock edge at every corner (design notes, Scan register in the solver and Controller). The latched bench runs the controller's RTL in d_cosim, driving the switch gates through ideal bridges with 1 ns edges, with the rest of the whole circuit on transistors at reltol 1e-4. In the CI run it gave 1340.6 us at tt, 1339.8 us at ss_cold and 1338.4 to 1340.7 us in the other topologies at tt (design notes, Latched bench). At ff_hot no latch holds, since off pfets leak about 0.5 uA into b. The power at ss_cold and ff_hot is for reference only, since the limit holds at tt. The mismatch row runs at tt, where signoff seeds its samples. The bank row comes from signoff/f0bank.toml, which also passes the kit's DRC in KLayout and Magic's full rules, LVS and extraction of the drawn bank. The f0unit cell count is sized on Magic's extraction, which gives each unit cell about 2.9 fF more than its MIM model (doc/design_notes.md, Drawn f0 bank).
 
-The model (nikgic/model.py) is the charge balance of every clock phase over the core's capacitors, with its one-period map. Every parameter comes from block simulations that the model bench makes at the same corner at the converged setting, and its noise figure is an estimate from kT/C and the OTA and vcm densities of .noise. The model's tester table in the datasheet was made before the block simulations moved to the converged setting and is not remade yet.
+The model (nikgic/model.py) is the charge balance of every clock phase over the core's capacitors, with its one-period map. Every parameter comes from block simulations that the model bench makes at the same corner at the converged setting, and its noise figure is an estimate from kT/C and the OTA and vcm densities of .noise. The model's tester table in the datasheet comes from the model bench at tt in the CI run of commit 82ad7a2.
 
 Each block's shortest bench, the rail detector and the filter bench were also run at eight crossings of process, supply, temperature and passives on 2026-12-24 with the present logic (doc/crossings.md, `make crossings`). f0 and Q met their rows at every crossing (1.10 % and 3.0 % at worst), and the worst OTA margin was 62.0 deg. The whole circuit released four periods late at ss_cold_passives_low and dropped run early at ff_cold_high, both in the logic at the default tolerance. Those runs came before the filter bench forced points at the clk rises, and the crossings have not been rerun since.
 
