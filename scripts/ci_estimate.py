@@ -3,10 +3,15 @@ import sys
 from pathlib import Path
 
 
+def written(folder):
+    """When each file and link under a folder was written. A link counts as itself, since a run folder
+    may link to a file built before the run (the latched bench's vvp)."""
+    return [path.lstat().st_mtime for path in folder.rglob("*") if path.is_file() or path.is_symlink()]
+
+
 def span(folder):
     """Seconds from the first to the last file written in a run folder."""
-    # lstat, since a run folder may link to a file built before the run (the latched bench's vvp)
-    times = [path.lstat().st_mtime for path in folder.rglob("*") if path.is_file() or path.is_symlink()]
+    times = written(folder)
     return max(times) - min(times) if times else 0.0
 
 
@@ -36,7 +41,7 @@ def main():
     build = Path(sys.argv[1] if len(sys.argv) > 1 else "build")
     signoff = build / "signoff"
     found = jobs(signoff)
-    first_signoff = min(path.lstat().st_mtime for path in signoff.rglob("*") if path.is_file() or path.is_symlink())
+    first_signoff = min(written(signoff))
     first_build = min(path.lstat().st_mtime for path in build.rglob("*")
                       if path.is_file() and signoff not in path.parents)
     serial = first_signoff - first_build
