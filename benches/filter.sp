@@ -5,7 +5,9 @@ nikgic step response, code 1, bandpass, q code 1
 .param fs=32k
 .param step=0.1
 .param tbit=2u
-.param timestep=0.5u
+* Between the clock edges every node has settled, so the step may grow to 1 us there. At tt that gave
+* the same power, release and read-back as 0.5 us with 12 % fewer time points.
+.param timestep=1u
 .csparam timestep={timestep}
 .csparam halfsupply={vdd/2}
 

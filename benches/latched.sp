@@ -18,6 +18,10 @@ nikgic recovery from the latched state, code 1, q code 1
 .param upset_delay={2/fs}
 .param upset_length={4/fs}
 .param record=2.03m
+* The recovery is whole clock periods from a crossing of the rails, and at the default reltol it lies
+* within 0.1 us of reltol 1e-4 and 1e-5 (design notes, Latched bench).
+.param reltol=1e-3
+.csparam reltol={reltol}
 .csparam timestep={timestep}
 .csparam record={record}
 .csparam period={1/fs}
@@ -89,8 +93,7 @@ cvout vout 0 2p
 ctestbus testbus 0 10p
 
 * klu makes the run twice as fast, and the shunt gives the series mim nodes of the q bank a dc path.
-* trap at reltol 1e-4 is the converged setting of the core record.
-.options klu rshunt=1e12 method=trap reltol=1e-4
+.options klu rshunt=1e12 method=trap
 
 .save v(xdut.va) v(xdut.vb) v(run) v(upset)
 .save v(va_high) v(va_low) v(vb_high) v(vb_low)
@@ -99,6 +102,7 @@ ctestbus testbus 0 10p
 .save v(q_0) v(q_1) v(q_2) v(sel_vout) v(sel_va) v(sel_vb) v(sel_vcm)
 .save v(sel_monitor)
 .control
+option reltol=$&reltol
 tran $&timestep $&record 0 $&timestep
 rusage trantime tranpoints
 let failed = 0

@@ -1,10 +1,12 @@
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from nikgic import model
+from nikgic.model_bench import cpu_seconds
 from nikgic.blocks import CORE, BlockError, Corner, run
 from nikgic.extractor import ExtractionError, extract
 from nikgic.records import read_record, release_time
@@ -109,11 +111,14 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     temperature = float(os.environ["SIGNOFF_TEMP"])
 
-    time, record, release, step = transistor_record(folder, header, netlist, vdd)
+    with ThreadPoolExecutor(2) as pool:
+        core = pool.submit(transistor_record, folder, header, netlist, vdd)
+        blocks = pool.submit(Corner, folder, header, netlist, temperature, q_codes=range(Q_CODE, Q_CODE + 1))
+        time, record, release, step = core.result()
+        corner = blocks.result()
     f0_nominal, q_nominal = model.design_f0(F0_CODE), model.design_q(Q_CODE)
     transistors = core_fit(time, record, release)
 
-    corner = Corner(folder, header, netlist, temperature)
     time, value = model_record(corner, step)
     modelled = extract(time, value, 0.0, f0_nominal, q_nominal, clock_hz=model.CLOCK_HZ, phase_origin=0.0)
     pole_f0, pole_q = model.poles(corner.values("bandpass", F0_CODE, Q_CODE), corner.dynamics(), "bandpass", f0_nominal)
@@ -126,6 +131,7 @@ def main():
     print(f"model_pole_q = {pole_q:.5g}")
     print(f"q_difference_pct = {100 * abs(modelled.q / transistors.q - 1):.4g}")
     print(f"f0_difference_pct = {100 * abs(modelled.f0_hz / transistors.f0_hz - 1):.4g}")
+    print(f"agreement: {cpu_seconds():.0f} s of CPU", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 import math
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -48,8 +49,8 @@ vq2 q2 0 0
 * a bilinear element moves 2 c dv at each phase
 .control
 set num_threads=1
-let code = 0
-while code lt 8
+let code = {first_code}
+while code lt {end_code}
   alter vq0 dc = vdd*(code%2)
   alter vq1 dc = vdd*(floor(code/2)%2)
   alter vq2 dc = vdd*(floor(code/4)%2)
@@ -348,8 +349,8 @@ def table(path, columns):
 ELEMENT_PARTS = ("across", "x", "y")
 
 
-def element_deck(files):
-    """Each element with x moved and with y moved, a probe on each terminal."""
+def element_deck(files, q_codes):
+    """Each element with x moved and with y moved, a probe on each terminal, at each of a run of q codes."""
     instances, measures = [], []
     for element in ("bilinear", "qhalf"):
         controls = "p1 p1b p2 p2b vdd 0" if element == "bilinear" else "q0 q1 q2 vcm p1 p1b p2 p2b vdd 0"
@@ -373,7 +374,8 @@ def element_deck(files):
         }
         for part, expression in parts.items():
             measures += [f"  let value = {expression}/{scale}", f"  echo \"{element}_{part}_$&code = $&value\""]
-    return ELEMENTS.format(instances="\n".join(instances), measures="\n".join(measures), **files)
+    return ELEMENTS.format(instances="\n".join(instances), measures="\n".join(measures),
+                           first_code=q_codes[0], end_code=q_codes[-1] + 1, **files)
 
 
 def stray_cases():
@@ -388,7 +390,7 @@ def stray_cases():
 class Corner:
     """Every figure that the model takes at one corner, each from a block simulation made here."""
 
-    def __init__(self, folder, header, netlist, temperature):
+    def __init__(self, folder, header, netlist, temperature, q_codes=Q_CODES):
         self.temperature = temperature
         files = {"header": header, "netlist": netlist, "core": CORE, "dv": DV, "clock": CLOCK_HZ,
                  "period": 1 / CLOCK_HZ, "half_period_less_edge": HALF_PERIOD - 5e-9,
@@ -404,9 +406,14 @@ class Corner:
         self.cn = values["xcore.xcn4"]
         self.offsets = {"va": -offsets["offset_a"], "vb": -offsets["offset_b"]}
 
-        printed = run(folder, "elements", element_deck(files))
-        self.bilinear = {part: wanted(printed, "elements", [f"bilinear_{part}_0"])[0] for part in ELEMENT_PARTS}
-        self.q_half = {part: wanted(printed, "elements", [f"qhalf_{part}_{code}" for code in Q_CODES])
+        # Each q code is a transient of its own, so the codes run in decks of two side by side and give
+        # the same figures as one deck of all eight.
+        groups = [q_codes[start:start + 2] for start in range(0, len(q_codes), 2)]
+        with ThreadPoolExecutor(len(groups)) as pool:
+            decks = pool.map(lambda group: run(folder, f"elements_{group[0]}", element_deck(files, group)), groups)
+            printed = {name: value for deck in decks for name, value in deck.items()}
+        self.bilinear = {part: wanted(printed, "elements", [f"bilinear_{part}_{q_codes[0]}"])[0] for part in ELEMENT_PARTS}
+        self.q_half = {part: dict(zip(q_codes, wanted(printed, "elements", [f"qhalf_{part}_{code}" for code in q_codes])))
                        for part in ELEMENT_PARTS}
 
         printed = run(folder, "plates", PLATES.format(**files))

@@ -2,7 +2,9 @@ import csv
 import json
 import math
 import os
+import resource
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -58,35 +60,43 @@ def noise(corner, temperature):
     return model.band_rms(frequencies, total), parts, folding, frequencies, total
 
 
-def tester(corner, folder):
-    """Every topology at every f0 and q code, recorded as the test bus holds it and through the extractor."""
+def tester_topology(corner, topology):
+    """One topology at every f0 and q code, recorded as the test bus holds it and through the extractor."""
     rows, misses = [], []
     dynamics = corner.dynamics()
-    for topology in model.TOPOLOGIES:
-        for f0_code in F0_CODES:
-            for q_code in Q_CODES:
-                f0_nominal, q_nominal = model.design_f0(f0_code), model.design_q(q_code)
-                halves = int(math.ceil(2 * TESTER_PERIODS * model.CLOCK_HZ / f0_nominal))
-                values = corner.values(topology, f0_code, q_code)
-                levels = model.step_response(values, dynamics, topology, tester_step(q_code), halves)
-                time, value = model.staircase(levels[:, model.COLUMN[model.RESPONSE_NODE[topology]]])
-                row = {"topology": topology, "f0_code": f0_code, "q_code": q_code,
-                       "f0_nominal_hz": f0_nominal, "q_nominal": q_nominal}
-                try:
-                    found = extract(time, value, 0.0, f0_nominal, q_nominal, clock_hz=model.CLOCK_HZ,
-                                    phase_origin=0.0, response=topology)
-                except ExtractionError as error:
-                    row.update(f0_hz="", q="", f0_error_pct="", q_error_pct="", note=str(error))
-                    misses.append(f"{topology} f0 code {f0_code} q code {q_code}: {error}")
-                    rows.append(row)
-                    continue
-                f0_error = 100 * (found.f0_hz / f0_nominal - 1)
-                q_error = 100 * (found.q / q_nominal - 1)
-                row.update(f0_hz=f"{found.f0_hz:.6g}", q=f"{found.q:.5g}", f0_error_pct=f"{f0_error:.4g}",
-                           q_error_pct=f"{q_error:.4g}", note="")
-                if abs(f0_error) > F0_LIMIT_PCT or abs(q_error) > Q_LIMIT_PCT:
-                    misses.append(f"{topology} f0 code {f0_code} q code {q_code}: f0 {f0_error:+.3g} %, Q {q_error:+.3g} %")
+    for f0_code in F0_CODES:
+        for q_code in Q_CODES:
+            f0_nominal, q_nominal = model.design_f0(f0_code), model.design_q(q_code)
+            halves = int(math.ceil(2 * TESTER_PERIODS * model.CLOCK_HZ / f0_nominal))
+            values = corner.values(topology, f0_code, q_code)
+            levels = model.step_response(values, dynamics, topology, tester_step(q_code), halves)
+            time, value = model.staircase(levels[:, model.COLUMN[model.RESPONSE_NODE[topology]]])
+            row = {"topology": topology, "f0_code": f0_code, "q_code": q_code,
+                   "f0_nominal_hz": f0_nominal, "q_nominal": q_nominal}
+            try:
+                found = extract(time, value, 0.0, f0_nominal, q_nominal, clock_hz=model.CLOCK_HZ,
+                                phase_origin=0.0, response=topology)
+            except ExtractionError as error:
+                row.update(f0_hz="", q="", f0_error_pct="", q_error_pct="", note=str(error))
+                misses.append(f"{topology} f0 code {f0_code} q code {q_code}: {error}")
                 rows.append(row)
+                continue
+            f0_error = 100 * (found.f0_hz / f0_nominal - 1)
+            q_error = 100 * (found.q / q_nominal - 1)
+            row.update(f0_hz=f"{found.f0_hz:.6g}", q=f"{found.q:.5g}", f0_error_pct=f"{f0_error:.4g}",
+                       q_error_pct=f"{q_error:.4g}", note="")
+            if abs(f0_error) > F0_LIMIT_PCT or abs(q_error) > Q_LIMIT_PCT:
+                misses.append(f"{topology} f0 code {f0_code} q code {q_code}: f0 {f0_error:+.3g} %, Q {q_error:+.3g} %")
+            rows.append(row)
+    return rows, misses
+
+
+def tester(corner, folder):
+    """Every topology at every f0 and q code, the topologies side by side."""
+    with ProcessPoolExecutor(len(model.TOPOLOGIES)) as pool:
+        parts = list(pool.map(tester_topology, [corner] * len(model.TOPOLOGIES), model.TOPOLOGIES))
+    rows = [row for part, _ in parts for row in part]
+    misses = [miss for _, part in parts for miss in part]
     with open(folder / "tester.csv", "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
         writer.writeheader()
@@ -158,6 +168,13 @@ def main():
     for miss in misses:
         print(f"tester miss: {miss}")
     saved(corner, folder, frequencies, density)
+    print(f"model: {cpu_seconds():.0f} s of CPU", file=sys.stderr)
+
+
+def cpu_seconds():
+    """This process and every process that it waited for, the decks and the tester's workers."""
+    return sum(usage.ru_utime + usage.ru_stime
+               for usage in (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
 
 
 if __name__ == "__main__":

@@ -62,7 +62,7 @@ Figures from the CI run of commit 82ad7a2 (`signoff run` on signoff/nikgic.toml 
 | logic flow violations, setup and hold slack | 0, 0 ns, 0 ns | 0, 3.90 ns, 0.153 ns | | | met, routed layout |
 | bank ratio error, codes 2 to 15 against code 1 | 0.2 % | 0.03 % | | | met, extracted bank alone |
 
-The filter bench also reads the loaded scan word back through scan_out at every corner and fails on any wrong bit, and the controller bench reads it back at every corner at reltol 1e-5. Without forced time points at the clk rises the whole circuit released four clock periods late at ss_cold, because the solver flipped a flop of the sequencer at the default tolerance. The filter bench now forces points after each clk rise up to the release, and the controller bench, which runs the same logic at reltol 1e-5, put every edge on the RTL's clock edge at every corner (design notes, Scan register in the solver and Controller). The latched bench runs the controller's RTL in d_cosim, driving the switch gates through ideal bridges with 1 ns edges, with the rest of the whole circuit on transistors at reltol 1e-4. In the CI run it gave 1340.6 us at tt, 1339.8 us at ss_cold and 1338.4 to 1340.7 us in the other topologies at tt (design notes, Latched bench). At ff_hot no latch holds, since off pfets leak about 0.5 uA into b. The power at ss_cold and ff_hot is for reference only, since the limit holds at tt. The mismatch row runs at tt, where signoff seeds its samples. The bank row comes from signoff/f0bank.toml, which also passes the kit's DRC in KLayout and Magic's full rules, LVS and extraction of the drawn bank. The f0unit cell count is sized on Magic's extraction, which gives each unit cell about 2.9 fF more than its MIM model (doc/design_notes.md, Drawn f0 bank).
+The filter bench also reads the loaded scan word back through scan_out at every corner and fails on any wrong bit, and the controller bench reads it back at every corner at reltol 1e-5. Without forced time points at the clk rises the whole circuit released four clock periods late at ss_cold, because the solver flipped a flop of the sequencer at the default tolerance. The filter bench now forces points after each clk rise up to the release, and the controller bench, which runs the same logic at reltol 1e-5, put every edge on the RTL's clock edge at every corner (design notes, Scan register in the solver and Controller). The latched bench runs the controller's RTL in d_cosim, driving the switch gates through ideal bridges with 1 ns edges, with the rest of the whole circuit on transistors at the default tolerance, where its recovery lay within 0.15 us of reltol 1e-4 and 1e-5 at tt. In the CI run it gave 1340.6 us at tt, 1339.8 us at ss_cold and 1338.4 to 1340.7 us in the other topologies at tt (design notes, Latched bench). At ff_hot no latch holds, since off pfets leak about 0.5 uA into b. The power at ss_cold and ff_hot is for reference only, since the limit holds at tt. The mismatch row runs at tt, where signoff seeds its samples. The bank row comes from signoff/f0bank.toml, which also passes the kit's DRC in KLayout and Magic's full rules, LVS and extraction of the drawn bank. The f0unit cell count is sized on Magic's extraction, which gives each unit cell about 2.9 fF more than its MIM model (doc/design_notes.md, Drawn f0 bank).
 
 The model (nikgic/model.py) is the charge balance of every clock phase over the core's capacitors, with its one-period map. Every parameter comes from block simulations that the model bench makes at the same corner at the converged setting, and its noise figure is an estimate from kT/C and the OTA and vcm densities of .noise. The model's tester table in the datasheet comes from the model bench at tt in the CI run of commit 82ad7a2.
 

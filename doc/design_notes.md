@@ -160,6 +160,8 @@ Without forced points at clk the whole circuit left its RTL in the solver, as th
 
 The six latched runs with those points took 1905 to 2170 s each in CI, about half of CI's job time. The latched bench now runs the controller's RTL in Icarus through ngspice's d_cosim (benches/controller_cosim.spice and benches/logic/controller_cosim.sv) with the rest of the whole circuit on transistors (nikgic_analog, the top level without its controller). Its events then fall on the RTL's clock edges by construction, and the controller bench holds the synthesised controller to the same timing at every corner. The Icarus shim sets the inputs to 0 before the RTL's processes start, so a rst_n low from time 0 reset nothing and every decoder output stayed at 0 V. The wrapper sees rst_n 1 ns late, so that it falls from unknown to 0 as at power-on. With `signoff sim signoff/nikgic.toml latched` on 2026-12-24 at trap and reltol 1e-4, on the schematic with the extracted bank, recovery took 1340.6 us at tt (268 CPU seconds), 1339.8 us at ss_cold (360 s) and 1338.4 to 1340.7 us in the other topologies at tt, and at ff_hot no latch held, as before. The same deck at tt at reltol 1e-5 gave 1340.62 us against 1340.60 us (585 CPU seconds).
 
+The recovery is a count of whole clock periods from the moment vA and vB reach the rails, so it needs no more than a clean crossing from the solver. At ngspice's default reltol the four runs at tt (`signoff sim signoff/nikgic.toml latched --corner tt` on 2026-12-24, side by side) gave 1340.67 us in bandpass and 1340.4, 1340.8 and 1338.5 us in notch, highpass and lowpass, within 0.15 us of reltol 1e-4, with every check met. The bandpass run took 20,615 time points and 167 s against 41,289 points and 268 s at reltol 1e-4, and the bench now runs at the default tolerance.
+
 ## Logic flow
 
 With the load-enable latch, OpenSTA reports exactly zero setup slack at the latch's D, since the latch borrows time, and the flow's own worst setup reads 0.00 for that reason. The figure script leaves out a latch end only when its slack is exactly zero, because the path from the latch's output carries the borrowed time.
@@ -177,6 +179,17 @@ The crossing rule of the first extractor spread f0 by 0.10 % with 0.3 mV of test
 scripts/ci_estimate.py took each job's time from the first to the last file in its run folder, and followed links. The latched bench's folder links to build/controller_cosim.vvp, which is written at the start of CI, so each latched run read 700 to 1200 s longer than it was. The script now reads the link itself.
 
 In the CI run of commit 82ad7a2 the 70 jobs took 12,814 s. The filter runs (1062 to 1119 s) and the controller runs (995 to 1058 s) hold half of it. signoff judges the planted faults after the rows, so their runs (about 440 s, most of it the model bench under bilinear_cell_half_side) follow the rows' runs, and the run took 2366 s on 8 cores against an estimate of 1742 s. The controller bench took 24,830 time points and 119,512 Newton iterations at tt in a plain ngspice run, 37 % of the points in the 58 us of the scan and its read-back. At trtol 30 it took 15,360 points, but one bit read back wrong at tt, so reltol 1e-5 at the default trtol stays.
+
+About 80 of the 123 time points at each clk edge of the controller bench fall in the 1.1 ns where the input buffer and the 45 flops switch, in steps of about 10 ps. The same deck at gear and reltol 1e-5 met every row at tt in a plain ngspice run on 2026-12-24 but took 1332 CPU seconds, twice the time of trap, so trap stays.
+
+The following changes were made for the CI run after commit 82ad7a2, each from a run at tt on 2026-12-24.
+
+- The whole-circuit record of the filter bench lets the step grow to 1 us between clock edges, in place of 0.5 us. It took 17,702 time points against 20,091 and about 800 CPU seconds, with the same power (9.683 uW), release and read-back, and rang at f0 -0.118 % and Q -0.03 % at its own setting. At 2 us it took 16,519 points, 5 % fewer again, and Q moved to +1.37 %, so 1 us was taken.
+- The latched bench runs at the default tolerance (see Latched bench), 167 s against 268 s a run.
+- The agreement bench simulates the Q half at its own Q code alone and runs its block simulations beside its core record. Each Q code is a transient of its own in the elements deck, so a deck of one code prints the same figures as the loop of all eight (2.6913e-14 F for the Q half at code 1 in both).
+- The model bench runs the elements deck as four decks of two Q codes side by side, and the tester procedure in one process a topology. Every figure that it printed and every row of its tester table equalled those of the CI run of commit 82ad7a2 at tt, in 87 s of wall time against 120 s.
+- The topologies rows follow the controller rows, since the topologies record (665 s in CI) started after every latched run and ended the rows' runs.
+- scripts/ci_estimate.py counted a bench that runs decks side by side by its span, which on two cores it cannot keep. For the two-core estimate it now takes the CPU seconds that the filter, model and agreement benches print, and for a fault the spans of its own bench runs added up. For the CI run of commit 82ad7a2 that gives 6880 s on two cores, not the 6542 s given before.
 
 ## Open design issues
 
