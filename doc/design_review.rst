@@ -205,7 +205,7 @@ This review reran CI on a fresh clone and single benches on copies of the projec
    * - D10
      - The model's tester table gives Q 11.7 to 12.8 % high at Q code 0 in bandpass and notch, close to the 15 % limit.
      - Medium
-     - Open. The table was remade from the model bench at tt in the CI run of commit 82ad7a2, with every block simulation at the converged setting. Q code 0 then reads 6.8 to 7.7 % high in bandpass, highpass and notch, and lowpass reads down to -11.5 % at Q code 1. The old figure came with the elements taken at the default tolerance. The cause of the remaining error is not found.
+     - Open. The table was remade from the model bench at tt in the CI run of commit 82ad7a2, with every block simulation at the converged setting. Q code 0 then reads 6.8 to 7.7 % high in bandpass, highpass and notch, and lowpass reads down to -11.5 % at Q code 1. The old figure came with the elements taken at the default tolerance. The elements deck's averaging window reads every Q half about 1.5 % high (design notes, Open design issues), which moves the model's Q by about as much and is not yet corrected. The cause of the rest is not found.
      - Not covered yet. No Q row runs at Q code 0 on transistors.
    * - D11
      - CI took 2332 s on 8 cores and 6201 s confined to two, with the scan preamble's forced points holding about half of each whole-circuit run.

@@ -105,4 +105,4 @@ Noise is an estimate from the model bench, since ngspice has no periodic noise a
 
 ## What the figures leave out
 
-The f0 banks are simulated from Magic's extraction of the drawn bank with capacitance only. Every other block is simulated from its schematic with junction areas and estimated wire loads, except the logic, whose kit cell netlists carry no junction areas. The model takes the bilinear elements' plate parasitics from an ac run, because the switched element bench moves more charge than the elements do in the filter, for a reason not yet found (design notes, Model). Every transient figure of f0, Q, level and depth comes from a setting shown to agree with reltol 1e-5 (design notes, Solver convergence). The whole circuit with its logic runs at the default tolerance, where the solver can flip a flop of the logic, so it gives the release, the read-back, the ringing and the power, and f0 and Q come from the core with the control levels held.
+The f0 banks are simulated from Magic's extraction of the drawn bank with capacitance only. Every other block is simulated from its schematic with junction areas and estimated wire loads, except the logic, whose kit cell netlists carry no junction areas. The model takes the bilinear elements' plate parasitics from an ac run, because the switched element bench moves more charge than the elements do in the filter. Its averaging window holds 13 phase edges where 12.8 are due, which reads every switched element 1.56 % high and is not yet corrected (design notes, Open design issues). Every transient figure of f0, Q, level and depth comes from a setting shown to agree with reltol 1e-5 (design notes, Solver convergence). The whole circuit with its logic runs at the default tolerance, where the solver can flip a flop of the logic, so it gives the release, the read-back, the ringing and the power, and f0 and Q come from the core with the control levels held.

@@ -128,7 +128,7 @@ With the drawn bank in the filter the mismatch bench refused every sample, becau
 
 The model (nikgic/model.py) takes the charge balance of every clock phase over the core's capacitors and the one-period map that follows, with each parameter from a block simulation of the model bench at the same corner (nikgic/blocks.py). The first cut took each bilinear element's plate parasitics from the switched run of the elements bench, which moves 205.5 fF a phase at tt against 200 fF of cells, so 22 fF of plate parasitics. The agreement bench at tt then gave a model f0 of 2027.1 Hz against 1994.4 Hz on transistors, 1.64 % apart, with the limit at 1 %.
 
-Scratch runs of the same core record at tt located it. With ideal switches in place of the transmission gates in the four bilinear elements, the transistors gave 1975.3 Hz and the model without plate parasitics 1975.9 Hz. With ideal switches and 11 fF on each plate the transistors gave 2020.7 Hz and the model 2024.7 Hz. The model's charge balance therefore holds, and the real gates act in the filter like about 9 fF of plate parasitics in all, not 22 fF. A relaxation run of one element into a floating 2 pF node moved about as much as the switched run, so the floating node alone does not explain the difference, which is not found. The model now takes the plates' capacitance from an ac run with the clock held between its phases (8.0 fF at tt), and the agreement bench gives 0.04, 0.09 and 0.27 % at tt, ss_cold and ff_hot.
+Scratch runs of the same core record at tt located it. With ideal switches in place of the transmission gates in the four bilinear elements, the transistors gave 1975.3 Hz and the model without plate parasitics 1975.9 Hz. With ideal switches and 11 fF on each plate the transistors gave 2020.7 Hz and the model 2024.7 Hz. The model's charge balance therefore holds, and the real gates act in the filter like about 9 fF of plate parasitics in all, not 22 fF. A relaxation run of one element into a floating 2 pF node moved about as much as the switched run, so the floating node alone does not explain the difference. Most of it is the switched run's averaging window (see Open design issues). The model now takes the plates' capacitance from an ac run with the clock held between its phases (8.0 fF at tt), and the agreement bench gives 0.04, 0.09 and 0.27 % at tt, ss_cold and ff_hot.
 
 The core record also depends on the solver's step. At 0.05 us in place of 0.5 us the same run gave f0 within 0.04 % and Q 5.6 % lower (3.84 against 4.06). That was at the default tolerance, where the record wanders with the step (see Solver convergence). Every core record now runs at reltol 1e-4.
 
@@ -180,7 +180,7 @@ scripts/ci_estimate.py took each job's time from the first to the last file in i
 
 In the CI run of commit 82ad7a2 the 70 jobs took 12,814 s. The filter runs (1062 to 1119 s) and the controller runs (995 to 1058 s) hold half of it. signoff judges the planted faults after the rows, so their runs (about 440 s, most of it the model bench under bilinear_cell_half_side) follow the rows' runs, and the run took 2366 s on 8 cores against an estimate of 1742 s. The controller bench took 24,830 time points and 119,512 Newton iterations at tt in a plain ngspice run, 37 % of the points in the 58 us of the scan and its read-back. At trtol 30 it took 15,360 points, but one bit read back wrong at tt, so reltol 1e-5 at the default trtol stays.
 
-About 80 of the 123 time points at each clk edge of the controller bench fall in the 1.1 ns where the input buffer and the 45 flops switch, in steps of about 10 ps. The same deck at gear and reltol 1e-5 met every row at tt in a plain ngspice run on 2026-12-24 but took 1332 CPU seconds, twice the time of trap, so trap stays.
+About 80 of the 123 time points at each clk edge of the controller bench fall in the 1.1 ns where the input buffer and the 45 flops switch, in steps of about 10 ps. The same deck at gear and reltol 1e-5 met every row at tt in a plain ngspice run on 2026-12-24 but took 1332 CPU seconds, twice the time of trap, so trap stays. A maximum step of 10 us in place of 2 us met every row and saved 3 % of the points (24,045 against 24,824), which was not worth a change.
 
 The following changes were made for the CI run after commit 82ad7a2, each from a run at tt on 2026-12-24.
 
@@ -192,6 +192,8 @@ The following changes were made for the CI run after commit 82ad7a2, each from a
 - scripts/ci_estimate.py counted a bench that runs decks side by side by its span, which on two cores it cannot keep. For the two-core estimate it now takes the CPU seconds that the filter, model and agreement benches print, and for a fault the spans of its own bench runs added up. For the CI run of commit 82ad7a2 that gives 6880 s on two cores, not the 6542 s given before.
 
 ## Open design issues
+
+The elements decks (benches/elements.sp and the model's deck in nikgic/blocks.py) average each terminal current from 100 to 300 us. That is 6.4 clock periods, which hold 13 phase edges where 12.8 are due, so every switched element reads 1.56 % high. A scratch run of the model's deck at tt on 2026-12-24 over six whole periods (101.5625 to 289.0625 us) gave Cr 203.12 fF against 206.23 fF and the Q half at Q code 1 26.54 fF against 26.91 fF. Cr then lies about 3 fF above its 200 fF of cells, near what the ac run gives for the plates, so the window accounts for the charge that the switched run moved beyond the filter's (see Model). The window is not changed yet, because the model's f0 and Q at every code, the agreement and the tester table follow from it and have to be retaken together.
 
 In `make crossings` at ff, 1.98 V and 0 C the filter rang for about 1.1 ms after release, and then the sequencer dropped run with no edge on start or rst_n, so the filter went back to reset and gave no f0 or Q. The clock edges that the sequencer counts get no forced time points, so a flop flipped by the solver, as in the scan register, is one possible cause. It has not been told apart from a fault of the logic.
 
