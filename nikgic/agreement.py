@@ -6,8 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from nikgic import model
-from nikgic.model_bench import cpu_seconds
-from nikgic.blocks import CORE, BlockError, Corner, run
+from nikgic.blocks import CORE, BlockError, Corner, cpu_seconds, run
 from nikgic.extractor import ExtractionError, extract
 from nikgic.records import read_record, release_time
 from nikgic.solver import CONVERGED

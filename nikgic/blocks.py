@@ -1,5 +1,6 @@
 import math
 import re
+import resource
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -308,6 +309,12 @@ FAILED = re.compile(
 
 class BlockError(Exception):
     pass
+
+
+def cpu_seconds():
+    """This process and every process that it waited for, the decks and any workers."""
+    return sum(usage.ru_utime + usage.ru_stime
+               for usage in (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
 
 
 def run(folder, label, deck):

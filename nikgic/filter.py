@@ -1,5 +1,4 @@
 import os
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -7,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from nikgic.agreement import core_fit, transistor_record
-from nikgic.blocks import BlockError, run
+from nikgic.blocks import BlockError, cpu_seconds, run
 from nikgic.extractor import ExtractionError, extract
 from nikgic.records import CLOCK_HZ, F0_DESIGN_HZ, Q_DESIGN, half_rate_mv, read_record, release_time
 
@@ -74,8 +73,7 @@ def main():
     print(f"scan_readback_errors = {printed['scan_readback_errors']:.0f}")
     print(f"release_error_periods = {round((whole_release - RELEASE_DESIGN) * CLOCK_HZ):d}")
     print(f"ringing_errors = {ringing_errors(whole_time, whole_record, whole_release)}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"filter: {usage.ru_utime + usage.ru_stime:.0f} s of simulator CPU", file=sys.stderr)
+    print(f"filter: {cpu_seconds():.0f} s of CPU", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -2,7 +2,6 @@ import csv
 import json
 import math
 import os
-import resource
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -10,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from nikgic import model
-from nikgic.blocks import F0_CODES, Q_CODES, BlockError, Corner
+from nikgic.blocks import F0_CODES, Q_CODES, BlockError, Corner, cpu_seconds
 from nikgic.extractor import ExtractionError, extract
 
 NOISE_SETTING = ("lowpass", 1, 7)
@@ -169,12 +168,6 @@ def main():
         print(f"tester miss: {miss}")
     saved(corner, folder, frequencies, density)
     print(f"model: {cpu_seconds():.0f} s of CPU", file=sys.stderr)
-
-
-def cpu_seconds():
-    """This process and every process that it waited for, the decks and the tester's workers."""
-    return sum(usage.ru_utime + usage.ru_stime
-               for usage in (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
 
 
 if __name__ == "__main__":
