@@ -181,7 +181,7 @@ This review reran CI on a fresh clone and single benches on copies of the projec
      - Both whole-circuit benches released the filter four clock periods late at ss_cold, and the notch latched run at tt was reset four periods late. A deck of the buffers and the controller alone at ss_cold never released.
      - High
      - The controller bench runs the input buffers and the controller on transistors at every corner at trap, reltol 1e-5. The cause was the solver, which at reltol 1e-4 and looser flipped flops with their clock and data steady (design notes, Controller). The logic, the netlister and the buffers are unchanged.
-     - Rows controller_release, controller_load_reset, controller_trip and controller_readback at every corner, row filter_release on the whole circuit, and the logic bench, which trips the latch count at f0 codes 1, 8 and 15 on the routed netlist. The filter bench forces time points at the clk rises up to the release, and in the CI run of commit 82ad7a2 the whole circuit released on time at every corner.
+     - Rows controller_release, controller_load_reset, controller_trip and controller_readback at every corner, row filter_release on the whole circuit, and the logic bench, which trips the latch count at f0 codes 1, 8 and 15 on the routed netlist. The filter bench forces time points at the clk rises up to the release, and in the CI runs of commits 82ad7a2 and ba5c869 the whole circuit released on time at every corner.
    * - D6
      - At ff_hot vA and vB sat at opposite rails only while the upset held b, and the filter then rang back, so no latch was made. At ss_cold the upset came before the late release.
      - High
@@ -210,8 +210,8 @@ This review reran CI on a fresh clone and single benches on copies of the projec
    * - D11
      - CI took 2332 s on 8 cores and 6201 s confined to two, with the scan preamble's forced points holding about half of each whole-circuit run.
      - Medium
-     - The latched runs start from the power-on word or load without read-back, the rows of the longest benches come first among the configuration's own, each whole-circuit bench has its own time-out, and scripts/ci_estimate.py gives the two-core estimate from the job times. The latched runs with forced points at every clk edge took 1905 to 2170 s each. With the controller's RTL in d_cosim they took 268 to 412 CPU seconds in signoff sim runs on 2026-12-24. In CI they took 259 to 330 s each. The filter bench forces its scan points every 200 ps in place of 50 ps.
-     - Open. The CI run of commit 82ad7a2 took 2366 s on 8 cores, with a two-core estimate of 6542 s, listed as ci_time in signoff/pending with its attempts.
+     - The latched runs start from the power-on word or load without read-back, the rows of the longest benches come first among the configuration's own, each whole-circuit bench has its own time-out, and scripts/ci_estimate.py gives the two-core estimate from the job times. The latched runs with forced points at every clk edge took 1905 to 2170 s each. With the controller's RTL in d_cosim they took 268 to 412 CPU seconds in signoff sim runs on 2026-12-24. In the CI run of commit 82ad7a2 they took 259 to 330 s each, and at the default tolerance 119 to 185 s in the CI run of commit ba5c869. The filter bench forces its scan points every 200 ps in place of 50 ps. The whole-circuit record of the filter bench lets its step grow to 1 us between clock edges, the latched bench runs at the default tolerance, and the model and agreement benches run their decks side by side (design notes, CI time).
+     - Closed. The CI run of commit ba5c869 took 1462 s on 8 cores, and its job times give 5073 s (85 minutes) on two cores (scripts/ci_estimate.py), both within their aims and given in the README.
    * - D12
      - The fault table, pending rows, review rows C1, C7 and C10, the rail_power reason and the crossings note quoted stale or false figures, the logic model restarted a second start that the RTL merges, no table gave the read-back rule, and the flow times its own resynthesis.
      - Medium

@@ -26,7 +26,7 @@ nikgic is a programmable switched-capacitor biquad for a wearable chip that reco
 
 ## Results
 
-Figures from the CI run of commit 82ad7a2 (`signoff run` on signoff/nikgic.toml and signoff/f0bank.toml in `.ci/run`, 2026-12-24), with both f0 banks simulated from the drawn bank as Magic extracts it (capacitance only), every other block from its schematic (junction areas and estimated wire loads), and the synthesised logic as kit transistors. The kit's standard-cell netlists carry no junction areas, so the logic is simulated without them. The filter bench runs two records side by side. f0, Q, vcm at release and the half-rate content come from the core with the control levels held at the converged setting (trap, reltol 1e-4), since at the default tolerance f0 moved by 0.67 % and Q by 7.7 % with the solver's step and method (design notes, Solver convergence). The release, the scan read-back, the ringing and the power come from the whole circuit with its logic at the default tolerance, with forced time points at the scan edges and at the clk rises up to the release, with a 0.1 V step released by the sequencer at f0 code 1, bandpass, Q code 1. The datasheet (doc/datasheet.md) gives every row at every corner with its margin and source.
+Figures from the CI run of commit ba5c869 (`signoff run` on signoff/nikgic.toml and signoff/f0bank.toml in `.ci/run`, 2026-12-24), with both f0 banks simulated from the drawn bank as Magic extracts it (capacitance only), every other block from its schematic (junction areas and estimated wire loads), and the synthesised logic as kit transistors. The kit's standard-cell netlists carry no junction areas, so the logic is simulated without them. The filter bench runs two records side by side. f0, Q, vcm at release and the half-rate content come from the core with the control levels held at the converged setting (trap, reltol 1e-4), since at the default tolerance f0 moved by 0.67 % and Q by 7.7 % with the solver's step and method (design notes, Solver convergence). The release, the scan read-back, the ringing and the power come from the whole circuit with its logic at the default tolerance, with forced time points at the scan edges and at the clk rises up to the release, with a 0.1 V step released by the sequencer at f0 code 1, bandpass, Q code 1. The datasheet (doc/datasheet.md) gives every row at every corner with its margin and source.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -62,9 +62,9 @@ Figures from the CI run of commit 82ad7a2 (`signoff run` on signoff/nikgic.toml 
 | logic flow violations, setup and hold slack | 0, 0 ns, 0 ns | 0, 3.90 ns, 0.153 ns | | | met, routed layout |
 | bank ratio error, codes 2 to 15 against code 1 | 0.2 % | 0.03 % | | | met, extracted bank alone |
 
-The filter bench also reads the loaded scan word back through scan_out at every corner and fails on any wrong bit, and the controller bench reads it back at every corner at reltol 1e-5. Without forced time points at the clk rises the whole circuit released four clock periods late at ss_cold, because the solver flipped a flop of the sequencer at the default tolerance. The filter bench now forces points after each clk rise up to the release, and the controller bench, which runs the same logic at reltol 1e-5, put every edge on the RTL's clock edge at every corner (design notes, Scan register in the solver and Controller). The latched bench runs the controller's RTL in d_cosim, driving the switch gates through ideal bridges with 1 ns edges, with the rest of the whole circuit on transistors at the default tolerance, where its recovery lay within 0.15 us of reltol 1e-4 and 1e-5 at tt. In the CI run it gave 1340.6 us at tt, 1339.8 us at ss_cold and 1338.4 to 1340.7 us in the other topologies at tt (design notes, Latched bench). At ff_hot no latch holds, since off pfets leak about 0.5 uA into b. The power at ss_cold and ff_hot is for reference only, since the limit holds at tt. The mismatch row runs at tt, where signoff seeds its samples. The bank row comes from signoff/f0bank.toml, which also passes the kit's DRC in KLayout and Magic's full rules, LVS and extraction of the drawn bank. The f0unit cell count is sized on Magic's extraction, which gives each unit cell about 2.9 fF more than its MIM model (doc/design_notes.md, Drawn f0 bank).
+The filter bench also reads the loaded scan word back through scan_out at every corner and fails on any wrong bit, and the controller bench reads it back at every corner at reltol 1e-5. Without forced time points at the clk rises the whole circuit released four clock periods late at ss_cold, because the solver flipped a flop of the sequencer at the default tolerance. The filter bench now forces points after each clk rise up to the release, and the controller bench, which runs the same logic at reltol 1e-5, put every edge on the RTL's clock edge at every corner (design notes, Scan register in the solver and Controller). The latched bench runs the controller's RTL in d_cosim, driving the switch gates through ideal bridges with 1 ns edges, with the rest of the whole circuit on transistors at the default tolerance, where its recovery lay within 0.15 us of reltol 1e-4 and 1e-5 at tt. In the CI run it gave 1340.7 us at tt, 1340.0 us at ss_cold and 1338.5 to 1340.8 us in the other topologies at tt (design notes, Latched bench). At ff_hot no latch holds, since off pfets leak about 0.5 uA into b. The power at ss_cold and ff_hot is for reference only, since the limit holds at tt. The mismatch row runs at tt, where signoff seeds its samples. The bank row comes from signoff/f0bank.toml, which also passes the kit's DRC in KLayout and Magic's full rules, LVS and extraction of the drawn bank. The f0unit cell count is sized on Magic's extraction, which gives each unit cell about 2.9 fF more than its MIM model (doc/design_notes.md, Drawn f0 bank).
 
-The model (nikgic/model.py) is the charge balance of every clock phase over the core's capacitors, with its one-period map. Every parameter comes from block simulations that the model bench makes at the same corner at the converged setting, and its noise figure is an estimate from kT/C and the OTA and vcm densities of .noise. The model's tester table in the datasheet comes from the model bench at tt in the CI run of commit 82ad7a2.
+The model (nikgic/model.py) is the charge balance of every clock phase over the core's capacitors, with its one-period map. Every parameter comes from block simulations that the model bench makes at the same corner at the converged setting, and its noise figure is an estimate from kT/C and the OTA and vcm densities of .noise. The model's tester table in the datasheet comes from the model bench at tt in the CI run of commit ba5c869.
 
 Each block's shortest bench, the rail detector and the filter bench were also run at eight crossings of process, supply, temperature and passives on 2026-12-24 with the present logic (doc/crossings.md, `make crossings`). f0 and Q met their rows at every crossing (1.10 % and 3.0 % at worst), and the worst OTA margin was 62.0 deg. The whole circuit released four periods late at ss_cold_passives_low and dropped run early at ff_cold_high, both in the logic at the default tolerance. Those runs came before the filter bench forced points at the clk rises, and the crossings have not been rerun since.
 
@@ -81,7 +81,7 @@ make test      # installs the Python packages, synthesises and routes the logic 
 
 The project needs `signoff`, the sign-off command installed on the machine, together with ngspice, Yosys (with read_slang built in), Icarus Verilog for the logic bench and, through ngspice's d_cosim (ivlng), for the latched bench's controller, OpenROAD with the stock OpenROAD-flow-scripts under FLOW_HOME for the logic flow, Magic for the bank's drawing, KLayout for its picture, and the SKY130 kit. Only its last line SIGNOFF PASS is signed off. `.ci/run` installs the packages, builds from source, runs `make test`, draws the bank, runs `signoff run` on every configuration in signoff/ side by side, and prints signoff/pending. `make logic` synthesises the controller and runs it through the stock flow into build/flow, whose routed netlist the logic bench also simulates. `make convergence` runs the solver ladder of the design notes, `make crossings` the crossing runs of doc/crossings.md, and `make datasheet-plots` remakes the datasheet's plots and code table from the model bench at tt and the agreement bench at every corner.
 
-The last CI run, of commit 82ad7a2 on 2026-12-24 in a fresh clone beside ../shared with an empty HOME on an 8-core machine, took 39 min 26 s (2366 s), against the aim of 30 minutes, with exit code 0. It ended SIGNOFF PASS for the bank and SIGNOFF OPEN for the filter, with every failing item on the pending list, and three of the four planted faults of the filter configuration caught (the fourth is listed). scripts/ci_estimate.py reads the run folders of that run. Its 70 jobs took 12,814 s, the three filter runs 1062 to 1119 s, the three controller runs 995 to 1058 s, the topologies run 665 s and the six latched runs 259 to 330 s each. Scheduled longest first after 135 s of build and tests, they give 1742 s on 8 cores and 6542 s (109 minutes) on two, against the aim of 90 minutes (pending item ci_time). The run took longer than its 8-core estimate because signoff judges the planted faults after the rows, and the fault runs added about 440 s.
+The CI run of commit ba5c869 on 2026-12-24 in a fresh clone beside ../shared with an empty HOME on an 8-core machine, took 24 min 22 s (1462 s), within the aim of 30 minutes, with exit code 0. It ended SIGNOFF PASS for the bank and SIGNOFF OPEN for the filter, with every failing item on the pending list, and three of the four planted faults of the filter configuration caught (the fourth is listed). scripts/ci_estimate.py reads the run folders of that run. Its 70 jobs took 9252 s, or 10,011 s counting the CPU seconds of the benches that run decks side by side. The three filter runs took 869 to 947 s (933 to 993 CPU seconds), the three controller runs 904 to 977 s, the topologies run 511 s and the six latched runs 119 to 185 s each. Scheduled longest first after 67 s of build and tests, they give 1224 s on 8 cores and 5073 s (85 minutes) on two, within the aim of 90 minutes. The run took longer than its 8-core estimate, 127 s of it in the planted faults, which signoff judges after the rows.
 
 ## Ports
 

@@ -160,7 +160,7 @@ Without forced points at clk the whole circuit left its RTL in the solver, as th
 
 The six latched runs with those points took 1905 to 2170 s each in CI, about half of CI's job time. The latched bench now runs the controller's RTL in Icarus through ngspice's d_cosim (benches/controller_cosim.spice and benches/logic/controller_cosim.sv) with the rest of the whole circuit on transistors (nikgic_analog, the top level without its controller). Its events then fall on the RTL's clock edges by construction, and the controller bench holds the synthesised controller to the same timing at every corner. The Icarus shim sets the inputs to 0 before the RTL's processes start, so a rst_n low from time 0 reset nothing and every decoder output stayed at 0 V. The wrapper sees rst_n 1 ns late, so that it falls from unknown to 0 as at power-on. With `signoff sim signoff/nikgic.toml latched` on 2026-12-24 at trap and reltol 1e-4, on the schematic with the extracted bank, recovery took 1340.6 us at tt (268 CPU seconds), 1339.8 us at ss_cold (360 s) and 1338.4 to 1340.7 us in the other topologies at tt, and at ff_hot no latch held, as before. The same deck at tt at reltol 1e-5 gave 1340.62 us against 1340.60 us (585 CPU seconds).
 
-The recovery is a count of whole clock periods from the moment vA and vB reach the rails, so it needs no more than a clean crossing from the solver. At ngspice's default reltol the four runs at tt (`signoff sim signoff/nikgic.toml latched --corner tt` on 2026-12-24, side by side) gave 1340.67 us in bandpass and 1340.4, 1340.8 and 1338.5 us in notch, highpass and lowpass, within 0.15 us of reltol 1e-4, with every check met. The bandpass run took 20,615 time points and 167 s against 41,289 points and 268 s at reltol 1e-4, and the bench now runs at the default tolerance.
+The recovery is a count of whole clock periods from the moment vA and vB reach the rails, so it needs no more than a clean crossing from the solver. At ngspice's default reltol the four runs at tt (`signoff sim signoff/nikgic.toml latched --corner tt` on 2026-12-24, side by side) gave 1340.67 us in bandpass and 1340.4, 1340.8 and 1338.5 us in notch, highpass and lowpass, within 0.15 us of reltol 1e-4, with every check met. The bandpass run took 20,615 time points and 167 s against 41,289 points and 268 s at reltol 1e-4, and the bench now runs at the default tolerance. In the CI run of commit ba5c869 it gave 1340.7 us at tt, 1340.0 us at ss_cold and 1338.5 to 1340.8 us in the other topologies at tt, in 119 to 185 s a run, and no latch at ff_hot.
 
 ## Logic flow
 
@@ -190,6 +190,8 @@ The following changes were made for the CI run after commit 82ad7a2, each from a
 - The model bench runs the elements deck as four decks of two Q codes side by side, and the tester procedure in one process a topology. Every figure that it printed and every row of its tester table equalled those of the CI run of commit 82ad7a2 at tt, in 87 s of wall time against 120 s.
 - The topologies rows follow the controller rows, since the topologies record (665 s in CI) started after every latched run and ended the rows' runs.
 - scripts/ci_estimate.py counted a bench that runs decks side by side by its span, which on two cores it cannot keep. For the two-core estimate it now takes the CPU seconds that the filter, model and agreement benches print, and for a fault the spans of its own bench runs added up. For the CI run of commit 82ad7a2 that gives 6880 s on two cores, not the 6542 s given before.
+
+The CI run of commit ba5c869, with these changes, took 1462 s on 8 cores. Its 70 jobs took 9252 s, or 10,011 s with the CPU seconds of the benches that run decks side by side, which give 1224 s on 8 cores and 5073 s on two. The filter runs took 869 to 947 s and the latched runs 119 to 185 s. The controller runs (904 to 977 s) and the topologies run (511 s), whose decks did not change, took 8 % and 23 % less than in the run of commit 82ad7a2, so part of the saving is the load that the other jobs put on the machine, not the benches. The planted faults, judged after the rows, took 127 s of the 238 s by which the run exceeded its estimate.
 
 ## Open design issues
 
