@@ -141,7 +141,7 @@ The first whole-circuit landing was reviewed by measurement (CI on a fresh clone
      - The code-15 margin, the vcm follower's stability, the crossing runs and the node-a stray were on no list, and some covers above named tests that did not hold.
      - Medium
      - The ota_loop bench runs code 15 at every corner, the crossings are a make target, and the rest are listed.
-     - Rows vcm_phase_margin, stray_a, stray_b_minus_c, vcm_release_error and halfrate_vb. The crossings in doc/crossings.md were rerun on 2026-12-24 with the drawn bank, the present logic and the rail detector's bench, outside CI.
+     - Rows vcm_phase_margin, stray_a, stray_b_minus_c, vcm_release_error and halfrate_vb. The crossings in doc/crossings.md were rerun on 2026-12-24 with the drawn bank, the present logic and the rail detector's bench, and the filter bench again in the deck of commit 5ad0138, outside CI.
 
 Review of the corners, the drawn bank and the model
 ---------------------------------------------------

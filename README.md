@@ -66,7 +66,7 @@ The filter bench also reads the loaded scan word back through scan_out at every 
 
 The model (nikgic/model.py) is the charge balance of every clock phase over the core's capacitors, with its one-period map. Every parameter comes from block simulations that the model bench makes at the same corner at the converged setting, and its noise figure is an estimate from kT/C and the OTA and vcm densities of .noise. The model's tester table in the datasheet comes from the model bench at tt in the CI run of commit ba5c869.
 
-Each block's shortest bench, the rail detector and the filter bench were also run at eight crossings of process, supply, temperature and passives on 2026-12-24 with the present logic (doc/crossings.md, `make crossings`). f0 and Q met their rows at every crossing (1.10 % and 3.0 % at worst), and the worst OTA margin was 62.0 deg. The whole circuit released four periods late at ss_cold_passives_low and dropped run early at ff_cold_high, both in the logic at the default tolerance. Those runs came before the filter bench forced points at the clk rises, and the crossings have not been rerun since.
+Each block's shortest bench, the rail detector and the filter bench were also run at eight crossings of process, supply, temperature and passives on 2026-12-24 with the present logic (doc/crossings.md, `make crossings`). f0 and Q met their rows at every crossing (1.10 % and 3.0 % at worst), and the worst OTA margin was 62.0 deg. The filter bench ran again at the crossings in the deck of commit 5ad0138, and the whole circuit released on time, read its word back and rang at every crossing. In the first run, before the forced points at the clk rises, it had released four periods late at ss_cold_passives_low and dropped run 23 periods after the release at ff_cold_high, which doc/crossings.md reads as flops flipped by the solver at the default tolerance.
 
 Rows not met and parts not built yet are listed, each with its figure or reason, in signoff/pending.
 

@@ -197,7 +197,7 @@ The CI run of commit ba5c869, with these changes, took 1462 s on 8 cores. Its 70
 
 The elements decks (benches/elements.sp and the model's deck in nikgic/blocks.py) average each terminal current from 100 to 300 us. That is 6.4 clock periods, which hold 13 phase edges where 12.8 are due, so every switched element reads 1.56 % high. A scratch run of the model's deck at tt on 2026-12-24 over six whole periods (101.5625 to 289.0625 us) gave Cr 203.12 fF against 206.23 fF and the Q half at Q code 1 26.54 fF against 26.91 fF. Cr then lies about 3 fF above its 200 fF of cells, near what the ac run gives for the plates, so the window accounts for the charge that the switched run moved beyond the filter's (see Model). The window is not changed yet, because the model's f0 and Q at every code, the agreement and the tester table follow from it and have to be retaken together.
 
-In `make crossings` at ff, 1.98 V and 0 C the filter rang for about 1.1 ms after release, and then the sequencer dropped run with no edge on start or rst_n, so the filter went back to reset and gave no f0 or Q. The clock edges that the sequencer counts get no forced time points, so a flop flipped by the solver, as in the scan register, is one possible cause. It has not been told apart from a fault of the logic.
+In the first run of `make crossings` at ff, 1.98 V and 0 C the filter rang for about 1.1 ms after release, and then the sequencer dropped run with no edge on start or rst_n, so the filter went back to reset and gave no f0 or Q. The rerun of the filter bench at the crossings in the deck of commit 5ad0138 kept run high to the end of the record there, and the controller bench at reltol 1e-5 met its rows at that crossing, so the drop is read as a flop flipped by the solver. The whole circuit after the release still runs at the default tolerance with no forced points at the clock edges that the sequencer counts, so such a flip can come back in any whole-circuit run. In the first crossings run the dropped run failed the filter_ringing row, since the extractor refused the record.
 
 The notch bench at tt, with the extracted bank, finds the deepest point 30.4 dB down at 2132 Hz, 6.9 % above f0, and only 6 dB of attenuation at f0 itself. In this element assignment the stray capacitance on node a moves the zero away from f0, and the strays bench finds 89 fF there at code 1 against the 15 fF that the budget allows, about half of it bank 2's drawn top plate. A small bilinear conductance from c to vcm in notch, which would put the pole pair back on the zero, is not built.
 
