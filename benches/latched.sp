@@ -19,7 +19,7 @@ nikgic recovery from the latched state, code 1, q code 1
 .param upset_length={4/fs}
 .param record=2.03m
 * The recovery is whole clock periods from a crossing of the rails, and at the default reltol it lies
-* within 0.1 us of reltol 1e-4 and 1e-5 (design notes, Latched bench).
+* within 0.15 us of reltol 1e-4 and 1e-5 (design notes, Latched bench).
 .param reltol=1e-3
 .csparam reltol={reltol}
 .csparam timestep={timestep}
