@@ -55,7 +55,7 @@ vp1b p1b 0 0
 vp2 p2 0 0
 vp2b p2b 0 {vdd}
 vsel_vout sel_vout 0 0
-vsel_va sel_va 0 {vdd}
+vsel_va sel_va 0 0
 vsel_vb sel_vb 0 0
 vsel_vcm sel_vcm 0 0
 vsel_monitor sel_monitor 0 0
@@ -75,7 +75,8 @@ compose notchhighpasslevel values 1 1 0 0
 compose notchlowpasslevel values 1 0 0 1
 compose cnlevel values 1 1 1 0
 
-* run state at q code 1 in every topology, then the reset state in bandpass
+* the run and reset states at q code 1 in every topology, with the test bus off, on the
+* output of the ota under test, and on vout
 let resetstate = 0
 foreach state run reset
   let o = 0
@@ -83,9 +84,10 @@ foreach state run reset
     foreach code 1 15
       let t = 0
       foreach topology notch highpass bandpass lowpass
-        if resetstate = 0 or t = 2
-          foreach phase 1 2
-            echo "case ota $ota, f0 code $code, $topology, phase $phase, $state state"
+        foreach phase 1 2
+          let u = 0
+          foreach bus off own vout
+            echo "case ota $ota, f0 code $code, $topology, phase $phase, $state state, test bus $bus"
             let wide = $code gt 1
             let first = 2 - $phase
             alter vrun dc = vdd*(1 - resetstate)
@@ -104,8 +106,10 @@ foreach state run reset
             alter vp1b dc = vdd*(1 - first)
             alter vp2 dc = vdd*(1 - first)
             alter vp2b dc = vdd*first
-            alter vsel_va dc = vdd*(1 - o)
-            alter vsel_vb dc = vdd*o
+            let own = u eq 1
+            alter vsel_va dc = vdd*own*(1 - o)
+            alter vsel_vb dc = vdd*own*o
+            alter vsel_vout dc = vdd*(u eq 2)
 
             * voltage injection
             alter @vbreaka[acmag] = 1 - o
@@ -153,17 +157,18 @@ foreach state run reset
             end
             let closed = magnitude[0] gt 0
             if crossings = 0
-              echo "no unity crossing for ota $ota, f0 code $code, $topology, phase $phase, $state state"
+              echo "no unity crossing for ota $ota, f0 code $code, $topology, phase $phase, $state state, test bus $bus"
               let failed = failed + 1
             else
               if closed = 0
-                echo "loop gain not above unity at 100 Hz for ota $ota, f0 code $code, $topology, phase $phase, $state state"
+                echo "loop gain not above unity at 100 Hz for ota $ota, f0 code $code, $topology, phase $phase, $state state, test bus $bus"
                 let failed = failed + 1
               else
                 print pm_deg ugf_khz
               end
             end
             destroy all
+            let u = u + 1
           end
         end
         let t = t + 1
