@@ -50,6 +50,12 @@ Both OTAs had a negative phase margin at ss_cold at f0 code 1 (-23.6 deg at wors
 
 The selector and the static switch now use nfet_01v8_lvt (0.42/0.15) and pfet_01v8_lvt (0.84/0.35, its shortest length) at the same widths, which are about 31 kohm at mid-rail at ss_cold. The clocked gates of the bilinear elements stay regular. In `signoff sim signoff/nikgic.toml ota_loop` on the schematic the worst margin is then 67.9 deg at tt, 70.0 at ss_cold and 63.3 at ff_hot, and `signoff sim signoff/nikgic.toml filter` rings at all three corners (f0 error 0.51 to 0.59 %, Q error 8.7 to 11.7 %).
 
+## Reset follower with the test bus off
+
+The ota_loop bench put the test bus on the output of the OTA under test in every case and ran the reset state in bandpass alone, so no case had the bus off and the lowpass reset, where OTA A drives vout, never ran. With the bus off, the state after rst_n and in normal use, the reset follower drives only the vout selector, vout's 2 pF and the core's switched load. The 200 kohm bus branch had lowered its crossover and damped its output pole, and without it the output pole sat too close to the crossover. The bench now runs every case with the bus off, on the OTA's own output and on vout, and the reset state in all four topologies at f0 codes 1 and 15. With the 0.73 pF Miller capacitor it gave 52.1 deg at ff_hot (OTA A, lowpass reset, f0 code 15, bus off), 57.3 deg at tt and 65.3 deg at ss_cold, and 50.8 deg at ff, 1.98 V and 0 C, against 55 deg (`signoff sim` on 2026-12-25, schematic with the extracted bank).
+
+The Miller capacitor is now 22 um square, 0.97 pF in place of 0.73 pF, which lowers the follower's crossover at ff_hot from 1.37 to 1.17 MHz and the nulling zero with it. The same bench then gave 61.6 deg at ff_hot, 66.3 deg at tt, 71.0 deg at ss_cold and 60.0 deg at worst over the eight crossings (ff, 1.98 V and 0 C). A 25 um capacitor in a scratch copy gave 68 deg or more at the fast corners, but the run-state loop of OTA B in notch at f0 code 1 then crossed at 296 kHz at ss_cold, below the 300 kHz that the plan sets for settling, so 22 um was taken. The non-overlap gap, with both phases low, read within 0.1 deg of the two phases at ff_hot in a scratch run of the reset cases, so the bench holds the two phases alone.
+
 ## Scan register in the solver
 
 The scan word loaded right or wrong with the solver's step (0.5 us trap right, 0.25 us and gear wrong), and a read-back of the word through scan_out went wrong even where the load was right. A scratch deck of the input buffers and the controller alone, not kept in the project, showed the cause. Across a buffered clock edge the solver took steps of 1 to 3 ns, and within one step a flop of the shift chain passed a bit through two stages, or a flop changed state while its clock and data stayed steady (on the falling edge of scan_load). A maximum step of 20 ns over the whole run did not help. Forced time points every 25 ps through 12 ns around every digital edge gave the right word at both steps but made the deck 18 times slower.
