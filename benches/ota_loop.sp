@@ -23,9 +23,17 @@ iinjectb 0 vb dc 0 ac 0
 lholda a vcm 1e9
 lholdb va b 1e9
 lholdc vb c 1e9
-.options rshunt=1e12
+* klu for speed
+.options rshunt=1e12 klu
+* The first stage's output sits on a node of about 74 dB of gain, which the default reltol
+* leaves up to 1.5 mV off and the margin 0.4 deg off at ff_hot. reltol 1e-4 agrees with 1e-6.
+.param reltol=1e-4
+.csparam reltol={reltol}
+.csparam vntol={min(1e-6, reltol/100)}
 * start at vcm, spares gmin stepping
 .nodeset v(a)={vdd/2} v(b)={vdd/2} v(c)={vdd/2} v(va)={vdd/2} v(vb)={vdd/2} v(vcm)={vdd/2}
+* and near the bias reference's levels, without which each case at ss_cold took gmin stepping
+.nodeset v(xbias.pgate)={vdd-1.05} v(xbias.ngate)=0.5
 
 * input, loads and pad
 vsource source 0 {vdd/2+0.1}
@@ -64,6 +72,7 @@ vsel_monitor sel_monitor 0 0
 
 .control
 set num_threads=1
+option reltol=$&reltol vntol=$&vntol
 let failed = 0
 
 * levels by topology, in the order notch, highpass, bandpass, lowpass

@@ -37,8 +37,8 @@ xload first mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 p
 xdrive out first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ five times xload for zero systematic offset
 
 * compensation
-xnull first zero vss sky130_fd_pr__res_high_po w=0.35 l=120 $ 120 kohm, about twice 1/gm of xdrive, left-half-plane zero
-xmiller zero out sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.97 pF, bottom plate on the output, keeps the reset follower into 2 pF above 55 deg at ff
+xnull first zero vss sky130_fd_pr__res_high_po w=0.35 l=180 $ 180 kohm, left-half-plane zero near the reset follower's crossover into 2 pF
+xmiller zero out sky130_fd_pr__cap_mim_m3_1 w=19 l=19 $ 0.73 pF, bottom plate on the output
 
 cibias ibias vss 5f $ wire
 cfirst first vss 5f $ wire

@@ -52,9 +52,9 @@ The selector and the static switch now use nfet_01v8_lvt (0.42/0.15) and pfet_01
 
 ## Reset follower with the test bus off
 
-The ota_loop bench put the test bus on the output of the OTA under test in every case and ran the reset state in bandpass alone, so no case had the bus off and the lowpass reset, where OTA A drives vout, never ran. With the bus off, the state after rst_n and in normal use, the reset follower drives only the vout selector, vout's 2 pF and the core's switched load. The 200 kohm bus branch had lowered its crossover and damped its output pole, and without it the output pole sat too close to the crossover. The bench now runs every case with the bus off, on the OTA's own output and on vout, and the reset state in all four topologies at f0 codes 1 and 15. With the 0.73 pF Miller capacitor it gave 52.1 deg at ff_hot (OTA A, lowpass reset, f0 code 15, bus off), 57.3 deg at tt and 65.3 deg at ss_cold, and 50.8 deg at ff, 1.98 V and 0 C, against 55 deg (`signoff sim` on 2026-12-25, schematic with the extracted bank).
+The ota_loop bench put the test bus on the output of the OTA under test in every case and ran the reset state in bandpass alone, so no case had the bus off and the lowpass reset, where OTA A drives vout, never ran. With the bus off, the state after rst_n and in normal use, the reset follower drives only the vout selector, vout's 2 pF and the core's switched load. The 200 kohm bus branch had lowered its crossover and damped its output pole, and without it the output pole sat too close to the crossover. The bench now runs every case with the bus off, on the OTA's own output and on vout, and the reset state in all four topologies at f0 codes 1 and 15. With the 120 kohm nulling resistor it gives 51.6 deg at ff_hot (OTA A, lowpass reset, f0 code 15, bus off), 57.2 deg at tt, 65.3 deg at ss_cold and 50.8 deg at ff, 1.98 V and 0 C, against 55 deg (`signoff sim` on 2026-12-25, schematic with the extracted bank).
 
-The Miller capacitor is now 22 um square, 0.97 pF in place of 0.73 pF, which lowers the follower's crossover at ff_hot from 1.37 to 1.17 MHz and the nulling zero with it. The same bench then gave 61.6 deg at ff_hot, 66.3 deg at tt, 71.0 deg at ss_cold and 60.0 deg at worst over the eight crossings (ff, 1.98 V and 0 C). A 25 um capacitor in a scratch copy gave 68 deg or more at the fast corners, but the run-state loop of OTA B in notch at f0 code 1 then crossed at 296 kHz at ss_cold, below the 300 kHz that the plan sets for settling, so 22 um was taken. The non-overlap gap, with both phases low, read within 0.1 deg of the two phases at ff_hot in a scratch run of the reset cases, so the bench holds the two phases alone.
+The nulling resistor is now 180 kohm, which puts the left-half-plane zero near 1.4 MHz, at the reset follower's crossover into 2 pF at ff, and leaves the OTA's gain-bandwidth as it was. The same bench gives 61.4 deg at ff_hot, 68.0 deg at tt and 73.6 deg at ss_cold. The first attempt, a Miller capacitor of 22 um square (0.97 pF), gave 61.0 deg at ff_hot and 60.0 deg at ff, 1.98 V and 0 C, but it lowered the gain-bandwidth by a quarter, and the notch bench at tt then read 26.4 dB against 28.3 dB. With 200 kohm and the old capacitor the notch read 28.4 dB, so the depth follows the OTA's gain at f0. Scratch runs at the default tolerance put 240 kohm beyond reach, since at ss_cold the loop then crossed unity again near 8 MHz with 53 deg, where the gain above the zero meets the pole of the resistor and the output stage's gate. 180 kohm lies a third below that, and with ten times the estimated 5 fF of wire on the first stage's output the worst margin at ff, 1.98 V and 0 C fell from 60.9 to 57.4 deg. The non-overlap gap, with both phases low, read within 0.1 deg of the two phases at ff_hot in a scratch run of the reset cases, so the bench holds the two phases alone.
 
 ## Scan register in the solver
 
@@ -214,3 +214,6 @@ The strays bench first held vcm with the other nodes, which dropped about 10 fF 
 In ngspice control lines `>` and `<` are read as output and input redirection, so a comparison of the f0 code gave the same case twice. The bench uses gt, lt, le and ne.
 
 With the holding inductors across the OTAs every case needed gmin stepping for its operating point. A .nodeset of the signal nodes at vdd/2 removed it and cut the run from 41 s to 16 s.
+
+At ss_cold every case of the larger bench took gmin stepping for its operating point, about 1.2 s each, because the direct iteration did not settle the bias reference. A nodeset of its two gate lines near their levels removed it, and the run at ss_cold fell from 356 s to 98 s. The operating point at the default reltol left the first stage's output of OTA B 1.5 mV from its converged level at ff_hot, which moved margins by up to 0.45 deg. The bench now runs at reltol 1e-4, within 0.04 deg of reltol 1e-6 in every case at the three corners.
+
