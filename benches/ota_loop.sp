@@ -30,6 +30,9 @@ lholdc vb c 1e9
 .param reltol=1e-4
 .csparam reltol={reltol}
 .csparam vntol={min(1e-6, reltol/100)}
+* points a decade, within 0.12 deg of 40 in every case at the three corners
+.param decade=20
+.csparam decade={decade}
 * start at vcm, spares gmin stepping
 .nodeset v(a)={vdd/2} v(b)={vdd/2} v(c)={vdd/2} v(va)={vdd/2} v(vb)={vdd/2} v(vcm)={vdd/2}
 * and near the bias reference's levels, without which each case at ss_cold took gmin stepping
@@ -125,7 +128,7 @@ foreach state run reset
             alter @vbreakb[acmag] = o
             alter @iinjecta[acmag] = 0
             alter @iinjectb[acmag] = 0
-            ac dec 40 100 100meg
+            ac dec $&decade 100 100meg
             let tv = -v(out{$ota})/v(v{$ota})
             set voltageplot = $curplot
 
@@ -134,7 +137,7 @@ foreach state run reset
             alter @vbreakb[acmag] = 0
             alter @iinjecta[acmag] = 1 - o
             alter @iinjectb[acmag] = o
-            ac dec 40 100 100meg
+            ac dec $&decade 100 100meg
             let tv = {$voltageplot}.tv
             let returned = -i(vbreak{$ota})
             let ti = -returned/(returned + 1)

@@ -147,7 +147,7 @@ Each is a patch that signoff applies to a copy of the project. Its first lines s
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| the OTA's input pair takes its gates from the wrong inputs | tests/faults/ota_inputs_swapped.patch | not caught, a listed miss. The ota_loop bench at ss_cold finds no unity crossing and exits with an error, which the fault check counts as no catch |
+| the OTA's input pair takes its gates from the wrong inputs | tests/faults/ota_inputs_swapped.patch | ota_phase_margin, negative margins at every corner |
 | the OTA's Miller capacitor drawn 6 um square in place of 19 um | tests/faults/miller_cap_small.patch | ota_phase_margin |
 | the end dummy above the bit-0 column is wired as a unit of bit 0 | tests/faults/dummy_plate_on_top.patch | LVS of the drawn bank |
 | each unit cell of a bilinear element drawn at half the side, a quarter of Cr | tests/faults/bilinear_cell_half_side.patch | noise on the model bench, FAULT_NOISE |

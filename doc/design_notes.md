@@ -215,5 +215,5 @@ In ngspice control lines `>` and `<` are read as output and input redirection, s
 
 With the holding inductors across the OTAs every case needed gmin stepping for its operating point. A .nodeset of the signal nodes at vdd/2 removed it and cut the run from 41 s to 16 s.
 
-At ss_cold every case of the larger bench took gmin stepping for its operating point, about 1.2 s each, because the direct iteration did not settle the bias reference. A nodeset of its two gate lines near their levels removed it, and the run at ss_cold fell from 356 s to 98 s. The operating point at the default reltol left the first stage's output of OTA B 1.5 mV from its converged level at ff_hot, which moved margins by up to 0.45 deg. The bench now runs at reltol 1e-4, within 0.04 deg of reltol 1e-6 in every case at the three corners.
+At ss_cold every case of the larger bench took gmin stepping for its operating point, about 1.2 s each, because the direct iteration did not settle the bias reference. A nodeset of its two gate lines near their levels removed it, and the run at ss_cold fell from 356 s to 98 s. The operating point at the default reltol left the first stage's output of OTA B 1.5 mV from its converged level at ff_hot, which moved margins by up to 0.45 deg. The bench now runs at reltol 1e-4, within 0.04 deg of reltol 1e-6 in every case at the three corners. Its sweep takes 20 points a decade, within 0.12 deg of 40 in every case at the three corners, which cut a run at tt from 80 s to 55 s. With the OTA's inputs swapped the bench at ss_cold used to find no unity crossing and stop on an error, so that planted fault went uncaught. With the nodeset and reltol 1e-4 it finds negative margins at every corner, and the fault check catches it.
 
